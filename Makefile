@@ -1,0 +1,47 @@
+# wadstack build and checks
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := gain_cell stack_bias bias_gen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TOP := spice/wadstack.spice spice/wire_loads.spice spice/inductor_q.spice
+CONFIG := signoff/wadstack.toml
+MAIN_BENCHES := sparam thd wakeup pdown startup burst noise
+PYTHON ?= python3
+
+.PHONY: all netlists blocks test unit signoff clean
+
+all: netlists
+	@for bench in $(MAIN_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+netlists: $(NETLISTS) build/stress.ctl build/prbs7.spice
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line" && rm -f $@ && exit 1)
+
+build/stress.ctl: $(NETLISTS) $(TOP) benches/stress_probes.py
+	$(PYTHON) benches/stress_probes.py $(NETLISTS) $(TOP) \
+		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl
+
+build/prbs7.spice: benches/prbs7.py benches/measure.py
+	@mkdir -p build
+	$(PYTHON) benches/prbs7.py $@
+
+blocks: netlists
+	signoff sim $(CONFIG) gain_cell_block --corner tt --samples 0
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

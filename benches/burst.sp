@@ -1,0 +1,44 @@
+wadstack 50 Gb/s PRBS7 burst from power-down to power-down
+.include spice/wadstack.spice
+.include build/stress.save
+.include build/prbs7.spice
+.param hs=1 data_amplitude=0.53
+.option method=gear reltol=1e-4
+
+* supply through the bench feed
+vsupply supply 0 {vdd}
+lsupply supply supply_r 0.5n
+rsupply supply_r vcc 0.2
+
+* en rises at 5 ns and falls at 36 ns, when the data ends
+ven en_source 0 pwl(0 0 5n 0 5.2n {vlogic} 36n {vlogic} 36.2n 0)
+ren en_source en 50
+vhs hs_source 0 {hs*vlogic}
+rhs hs_source hs 50
+
+* data from 50 ohm, 50 ohm load
+rdata data in 50
+xdut in out vcc 0 en hs wadstack
+rload out 0 50
+
+.save v(out) v(en) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 100n 0 2p
+wrdata burst.dat v(out)
+meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
+meas tran icc_after avg i(vsupply) from=95n to=100n
+let icc_after_ua = -1e6*icc_after
+echo "icc_after_ua = $&icc_after_ua"
+let stress_window = time ge 0
+.endc
+.include build/stress.ctl
+.control
+echo "vce_peak_v = $&vce_peak"
+echo "vce_worst: $vce_worst"
+echo "mos_peak_v = $&mos_peak"
+echo "mos_worst: $mos_worst"
+.endc
+.end

@@ -1,0 +1,228 @@
+"""Waveform measurements that a deck can't make alone: THD, wake-up settling, bit decisions."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def uniform(time, value, start, stop, points):
+    """Resample onto an even grid that ends before stop."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+# harmonic distortion
+
+def harmonic_amplitudes(time, value, frequency, cycles=4, harmonics=10, points_per_cycle=200):
+    """Amplitudes of the fundamental and its harmonics over the last whole cycles."""
+    period = 1 / frequency
+    stop = time[-1]
+    start = stop - cycles * period
+    grid, samples = uniform(time, value, start, stop, cycles * points_per_cycle)
+    samples = samples - samples.mean()
+    amplitudes = []
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * frequency * grid
+        cosine = 2 * np.mean(samples * np.cos(phase))
+        sine = 2 * np.mean(samples * np.sin(phase))
+        amplitudes.append(math.hypot(cosine, sine))
+    return np.array(amplitudes)
+
+
+def thd_percent(amplitudes):
+    """Amplitude ratio of harmonics 2 to 10 over the fundamental, in percent."""
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0]
+
+
+# wake-up
+
+def first_crossing(time, value, level, rising=True):
+    above = value > level if rising else value < level
+    index = np.flatnonzero(above[1:] & ~above[:-1])
+    if index.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    step = index[0]
+    fraction = (level - value[step]) / (value[step + 1] - value[step])
+    return time[step] + fraction * (time[step + 1] - time[step])
+
+
+def envelope(time, value, frequency, start, stop):
+    """Peak-to-peak of each whole cycle from start to stop, with the cycle's end time."""
+    period = 1 / frequency
+    count = int(round((stop - start) / period))
+    grid, samples = uniform(time, value, start, start + count * period, count * 40)
+    cycles = samples.reshape(count, 40)
+    ends = start + period * (1 + np.arange(count))
+    return ends, cycles.max(axis=1) - cycles.min(axis=1)
+
+
+def settle_time(time, value, enable_time, frequency, settled_window=(50e-9, 60e-9), tolerance_db=1.0):
+    """Time after enable from which the tone's envelope stays within tolerance of its settled level."""
+    first, last = settled_window
+    ends, heights = envelope(time, value, frequency, enable_time - 2 / frequency, enable_time + last)
+    settled_cycles = (ends > enable_time + first) & (ends <= enable_time + last)
+    settled = heights[settled_cycles].mean()
+    if settled <= 0:
+        raise MeasureError("no settled tone")
+    with np.errstate(divide="ignore"):
+        error_db = np.abs(20 * np.log10(np.maximum(heights, 1e-12) / settled))
+    outside = np.flatnonzero(error_db > tolerance_db)
+    if outside.size == 0:
+        return 0.0, settled
+    return max(0.0, ends[outside[-1]] - enable_time), settled
+
+
+# PRBS7 bit decisions
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits, starting from the given register."""
+    register = seed & 0x7F
+    if register == 0:
+        raise MeasureError("PRBS7 register must not start at zero")
+    bits = []
+    for _ in range(count):
+        new = ((register >> 6) ^ (register >> 5)) & 1
+        bits.append(register >> 6 & 1)
+        register = ((register << 1) | new) & 0x7F
+    return np.array(bits)
+
+
+def decide_bits(time, value, bit_time, start, stop, guard, inverting=True, phases=20):
+    """Align the received waveform to PRBS7 and count bits outside the guard band.
+
+    Returns a dict with bit_errors, eye_height_v, swing_v, phase (share of a bit)
+    and the alignment in bits. The bit count is whole periods of the window.
+    """
+    pattern = prbs7(127)
+    symbols = 2.0 * pattern - 1.0
+    if inverting:
+        symbols = -symbols
+    count = int((stop - start) / bit_time) - 1
+    if count < 127:
+        raise MeasureError("window shorter than one PRBS7 period")
+
+    best = None
+    for phase_index in range(phases):
+        offset = start + bit_time * phase_index / phases
+        instants = offset + bit_time * np.arange(count)
+        if instants[-1] > time[-1]:
+            raise MeasureError("window runs past the data")
+        samples = np.interp(instants, time, value)
+        centred = samples - samples.mean()
+        for shift in range(127):
+            expected = np.roll(symbols, -shift)[np.arange(count) % 127]
+            score = float(np.dot(centred, expected))
+            if best is None or score > best[0]:
+                best = (score, phase_index, shift)
+    _, _, shift = best
+
+    expected_high = (np.roll(symbols, -shift)[np.arange(count) % 127]) > 0
+    widest = None
+    for phase_index in range(phases):
+        offset = start + bit_time * phase_index / phases
+        samples = np.interp(offset + bit_time * np.arange(count), time, value)
+        highs, lows = samples[expected_high], samples[~expected_high]
+        height = highs.min() - lows.max()
+        if widest is None or height > widest[0]:
+            widest = (height, phase_index, samples)
+    height, phase_index, samples = widest
+    highs, lows = samples[expected_high], samples[~expected_high]
+    middle = (highs.mean() + lows.mean()) / 2
+    errors = int(np.sum(highs < middle + guard) + np.sum(lows > middle - guard))
+    return {
+        "bit_errors": errors,
+        "bits": count,
+        "eye_height_v": float(height),
+        "swing_v": float(highs.mean() - lows.mean()),
+        "phase": phase_index / phases,
+        "shift_bits": shift,
+    }
+
+
+# post scripts, run by signoff in the run folder
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def post_thd(folder):
+    for name, label in (("tone_hs.dat", "hs"), ("tone_lp.dat", "lp"), ("tone_clip.dat", "clip")):
+        data = read_wrdata(folder / name)
+        amplitudes = harmonic_amplitudes(data["time"], data["v(out)"], 1e9)
+        print(f"thd_{label}_pct = {thd_percent(amplitudes):.4g}")
+
+
+def post_wakeup(folder, vlogic):
+    data = read_wrdata(folder / "wakeup.dat")
+    enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
+    settle, settled = settle_time(data["time"], data["v(out)"], enable_time, 5e9)
+    print(f"settle_ns = {settle * 1e9:.4g}")
+    print(f"settled_vpp = {settled:.4g}")
+
+
+def post_burst(folder, start, stop):
+    data = read_wrdata(folder / "burst.dat")
+    result = decide_bits(data["time"], data["v(out)"], 20e-12, start, stop, guard=0.5)
+    print(f"bit_errors = {result['bit_errors']}")
+    print(f"bits_judged = {result['bits']}")
+    print(f"eye_height_v = {result['eye_height_v']:.4g}")
+    print(f"eye_swing_v = {result['swing_v']:.4g}")
+    print(f"eye_height_pct = {100 * result['eye_height_v'] / result['swing_v']:.4g}")
+
+
+def main(argv):
+    try:
+        folder = run_folder()
+        if argv[:1] == ["thd"]:
+            post_thd(folder)
+        elif argv[:1] == ["wakeup"]:
+            vlogic = os.environ.get("SIGNOFF_VLOGIC")
+            if vlogic is None:
+                raise MeasureError("SIGNOFF_VLOGIC is not set")
+            post_wakeup(folder, float(vlogic))
+        elif argv[:1] == ["burst"] and len(argv) == 3:
+            post_burst(folder, float(argv[1]), float(argv[2]))
+        else:
+            raise MeasureError(f"usage: measure.py thd | wakeup | burst START STOP (given {argv})")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,40 @@
+wadstack output noise and noise figure
+.include spice/wadstack.spice
+.param hs=1
+
+* supply through the bench feed
+vsupply supply 0 {vdd}
+lsupply supply supply_r 0.5n
+rsupply supply_r vcc 0.2
+
+* logic pins; en wakes the driver at 1 ns, and is then held high for .noise
+ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic})
+ren en_source en 50
+vhs hs_source 0 {hs*vlogic}
+rhs hs_source hs 50
+
+* 50 ohm source and load
+vsource source 0 dc 0 ac 1
+rsource source in 50
+xdut in out vcc 0 en hs wadstack
+rload out 0 50
+
+.control
+tran 20p 40n
+let logic_high = v(en_source)[length(v(en_source)) - 1]
+alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+.endc
+.include build/thermal.ctl
+.control
+noise v(out) vsource lin 1 10g 10g
+setplot noise1
+
+* noise figure against the source resistor at the run temperature
+let kelvin = 273.15 + @rsource[temp]
+let source_density = 4*1.380649e-23*kelvin*50
+let nf_10g_db = 10*log10(inoise_spectrum^2/source_density)
+let onoise_10g_nv = onoise_spectrum*1e9
+echo "nf_10g_db = $&nf_10g_db"
+echo "onoise_10g_nv = $&onoise_10g_nv"
+.endc
+.end

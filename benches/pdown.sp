@@ -1,0 +1,42 @@
+wadstack power-down current after enable falls
+.include spice/wadstack.spice
+.include build/stress.save
+.param hs=1
+.option method=gear reltol=1e-4
+
+* supply through the bench feed
+vsupply supply 0 {vdd}
+lsupply supply supply_r 0.5n
+rsupply supply_r vcc 0.2
+
+* en rises at 1 ns and falls at 60 ns, once the driver has settled
+ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic} 60n {vlogic} 60.2n 0)
+ren en_source en 50
+vhs hs_source 0 {hs*vlogic}
+rhs hs_source hs 50
+
+* quiet 50 ohm source and load
+rsource in 0 50
+xdut in out vcc 0 en hs wadstack
+rload out 0 50
+
+.save v(out) i(vsupply)
+
+.control
+tran 100p 10.06u 0 5n
+meas tran icc_on avg i(vsupply) from=50n to=60n
+let icc_on_ma = -1000*icc_on
+echo "icc_on_ma = $&icc_on_ma"
+meas tran icc_off avg i(vsupply) from=5.06u to=10.06u
+let icc_ua = -1e6*icc_off
+echo "icc_ua = $&icc_ua"
+let stress_window = time ge 0
+.endc
+.include build/stress.ctl
+.control
+echo "vce_peak_v = $&vce_peak"
+echo "vce_worst: $vce_worst"
+echo "mos_peak_v = $&mos_peak"
+echo "mos_worst: $mos_worst"
+.endc
+.end

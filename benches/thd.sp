@@ -1,0 +1,115 @@
+wadstack 1 GHz tone, swing, distortion and stress
+.include spice/wadstack.spice
+.include build/stress.save
+.option method=gear reltol=1e-4
+
+* supply through the bench feed
+vsupply supply 0 {vdd}
+lsupply supply supply_r 0.5n
+rsupply supply_r vcc 0.2
+
+* logic pins; every run wakes the driver at 1 ns and applies the tone at 25 ns
+* Each run starts from power-down, because the enabled operating point of the
+* self-heating npn13G2 models fails in gmin and source stepping.
+ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic})
+ren en_source en 50
+vhs hs_source 0 dc {vlogic}
+rhs hs_source hs 50
+
+* 1 GHz tone from 50 ohm, 50 ohm load
+vtone tone 0 dc 0 sin(0 0 1g 25n)
+rtone tone in 50
+xdut in out vcc 0 en hs wadstack
+rload out 0 50
+
+.save v(out) v(vcc) v(supply) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* search the tone for a swing just above 2.0 Vpp, over the last four cycles
+let target = 2.01
+let level = 0.5
+let pass = 0
+while pass < 7
+  alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
+  tran 2p 33n 0 2p
+  meas tran swing pp v(out) from=29n to=33n
+  if abs(swing/target - 1) < 0.003
+    break
+  end
+  let level = level*target/swing
+  let pass = pass + 1
+end
+echo "vout_hs_vpp = $&swing"
+echo "tone_hs_v = $&level"
+set level_hs = $&level
+meas tran icc_hs avg i(vsupply) from=29n to=33n
+set icc_hs = $&icc_hs
+let power_hs_mw = -1000*icc_hs*mean(v(supply))
+echo "power_hs_mw = $&power_hs_mw"
+meas tran vcc_low min v(vcc) from=29n to=33n
+meas tran vcc_high max v(vcc) from=29n to=33n
+let vcc_ripple_mv = 1000*(vcc_high - vcc_low)
+echo "vcc_ripple_mv = $&vcc_ripple_mv"
+wrdata tone_hs.dat v(out)
+* stress over the last four cycles of the steady tone
+let stress_window = time ge 29e-9
+.endc
+.include build/stress.ctl
+.control
+echo "vce_peak_v = $&vce_peak"
+echo "vce_worst: $vce_worst"
+set mos_hs = $&mos_peak
+
+* least Vce, for the saturation margin
+echo "vce_least_v = $&vce_least"
+
+* 2.0 Vpp level plus 3 dB
+let level = $level_hs*1.4125
+alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
+tran 2p 33n 0 2p
+meas tran swing_clip pp v(out) from=29n to=33n
+echo "vout_clip_vpp = $&swing_clip"
+wrdata tone_clip.dat v(out)
+let stress_window = time ge 29e-9
+.endc
+.include build/stress.ctl
+.control
+echo "vce_clip_v = $&vce_peak"
+echo "vce_clip_worst: $vce_worst"
+
+* low-power range, searched for just above 1.0 Vpp
+alter vhs dc = 0
+let target = 1.01
+let level = $level_hs/2
+let pass = 0
+while pass < 7
+  alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
+  tran 2p 33n 0 2p
+  meas tran swing pp v(out) from=29n to=33n
+  if abs(swing/target - 1) < 0.003
+    break
+  end
+  let level = level*target/swing
+  let pass = pass + 1
+end
+echo "vout_lp_vpp = $&swing"
+echo "tone_lp_v = $&level"
+meas tran icc_lp avg i(vsupply) from=29n to=33n
+let lp_ratio_pct = 100*icc_lp/$icc_hs
+echo "lp_ratio_pct = $&lp_ratio_pct"
+wrdata tone_lp.dat v(out)
+let stress_window = time ge 29e-9
+.endc
+.include build/stress.ctl
+.control
+echo "vce_lp_v = $&vce_peak"
+let mos_all = mos_peak
+if $mos_hs > mos_peak
+  let mos_all = $mos_hs
+end
+echo "mos_peak_v = $&mos_all"
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. Each finding below names the case that failed, its severity, what the design does about it, and the bench, row or test that would show the fault. Figures named here come from the schematic runs listed in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Collector loads sized for one cell (8.3, 16.7, 25 ohm). In the line every top collector sees 100 ohm at 1 GHz, so Q3 takes about 0.7 V and reaches 1.9 V.
+     - serious
+     - C2 and C3 sized in a one-cell bench loaded with 100 ohm, for about 20, 60 and 100 ohm at the three collectors.
+     - ``thd.vce_peak_v`` (row ``vce_peak``) at every corner and over mismatch; the gain cell's block bench prints each device's share at 1, 10 and 35 GHz.
+   * - 2
+     - A static 4 kohm base feed at 1 GHz pulls Q2's share from 0.67 to 0.36 V, and Q3 reaches 1.84 V at slow_cold.
+     - serious
+     - ``stack_bias`` hangs its ladder from the collector line, so ``va`` and ``vb`` follow about 13 % and 55 % of the line's swing below 1 GHz. Its Thevenin resistance is a few hundred ohm.
+     - ``thd.vce_peak_v`` at every corner and over mismatch.
+   * - 3
+     - An npn follower making ``vbias`` from vcc sits at 2.5 to 2.9 V; a replica driving it at 1.75 V.
+     - serious
+     - ``vbias`` comes from an HV NMOS follower; the replica is diode-connected, so its Vce is one Vbe. ``vb`` comes from the ladder.
+     - ``vce_peak_v`` of every transient bench covers every npn13G2 of the driver, bias blocks included.
+   * - 4
+     - The bench's 0.5 nH feed and 50 pF of decoupling resonate at 1.0 GHz with 50 ohm; vcc rings 0.4 to 0.5 V peak.
+     - serious
+     - 200 pF of MIM (28 units) in series with 3 ohm of rsil.
+     - ``sparam`` prints ``s21_ripple_db`` from 0.3 to 2 GHz and ``thd`` prints ``vcc_ripple_mv``.
+   * - 5
+     - Q1's emitter swings about 0.2 V in antiphase, so each device carries 0.4 V; with the span following vcc one device passes 1.6 V.
+     - serious
+     - A 4.5 ohm rsil feed resistor in series with the choke.
+     - ``thd.vce_peak_v`` and ``thd.vce_least_v`` at every corner.
+   * - 6
+     - In power-down Q1's base floats on 20 pF; avalanche at fast_hot turns the stack on to about 1 mA.
+     - serious
+     - ``vbias`` has 3.3 kohm to gnd in every state, and the keep-alive ladder parks ``va`` and ``vb``.
+     - ``pdown.icc_ua`` (row ``pd_current``), taken 5 to 10 us after an ``en`` fall.
+   * - 7
+     - 56 mA switched off in 4 ns lifts the line 0.5 V through the 47 nH choke; at ``en`` rise the dip saturates Q3.
+     - serious
+     - The stack current follows ``vbias``, which falls through 3.3 kohm on 22 pF (about 70 ns) and rises through the follower in about 5 ns.
+     - ``burst`` and ``wakeup`` print ``vce_peak_v`` and ``mos_peak_v`` over the whole run; row ``mos_peak``.
+   * - 8
+     - The benches could not fail on 4 to 7: ``pdown`` never saw an ``en`` fall, ``burst`` counted any open eye as good.
+     - serious
+     - ``pdown`` passes through an ``en`` fall; ``burst`` needs each bit 0.5 V beyond the eye's midpoint and ends with ``en`` falling; ``wakeup`` toggles ``hs`` with the tone on.
+     - The benches themselves; the measurement's tests include a 0.9 Vpp eye that must fail every bit.
+   * - 9
+     - Re of 21.4 ohm gives 35.8 mS and 9.6 to 10.7 dB at 10 GHz at slow_cold.
+     - moderate
+     - Re is 18.4 ohm.
+     - ``sparam.s21_10g_db`` (rows ``s21_10g`` and ``s21_mismatch``).
+   * - 10
+     - Overdrive clips at 2.8 Vpp with Q1 cut off, and every device passes 1.6 V at 4.0 V.
+     - moderate
+     - None in the circuit; ``thd`` drives the 2.0 Vpp level plus 3 dB and prints ``vce_clip_v``, and the datasheet will state the largest input.
+     - ``thd.vce_clip_v`` (printed, no row).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With both ends of the ladder cut, its middle leg still ties ``va`` to ``vb``, so both rest near 2.0 V and Q3 rests above 2 V.
+     - serious
+     - A third switch opens the leg between ``vb`` and ``va``; the keep-alive parks ``vb`` near 2.8 V and ``va`` near 1.4 V.
+     - Row ``pdown_vce`` (``pdown.vce_peak_v``, at most 1.6 V).
+   * - 2
+     - Q1 passes 1.6 V at both ends of a burst, because the upper bases stay driven while no current flows.
+     - serious
+     - ``iref`` follows ``vbias``, so the ladder opens only once the stack current has gone, and ``va`` then falls to its park level through the bottom diodes. Not yet enough: see the pending list.
+     - Rows ``wakeup_vce``, ``pdown_vce`` and ``burst_vce``.
+   * - 3
+     - A resistive ladder cannot give the DC levels and the swing shares together, and its diodes cut off in the troughs.
+     - serious
+     - The level-shift diodes are bypassed by 5 pF MIM, so only the resistors divide the swing; the shares were set to about 13 % and 55 %.
+     - ``thd.vce_peak_v`` at every corner.
+   * - 4
+     - No assembled core is drawn, so the extracted rows would miss the wiring between the cells.
+     - serious
+     - Not built yet. The drawn ``core`` cell will hold the four gain cells, both bias blocks and their wiring, and ``wadstack`` will use its extracted netlist for the S21 and bandwidth rows.
+     - Pending (``core``).
+   * - 5
+     - ``wakeup`` can pass with a small tone while the driver cannot yet deliver its swing.
+     - serious
+     - ``wakeup`` sets its 5 GHz tone, per run, for a settled 2.0 Vpp (``hs`` = 1) or 1.0 Vpp (``hs`` = 0).
+     - Row ``wakeup``.
+   * - 6
+     - The stability of the ``vbias`` replica loop is never shown.
+     - serious
+     - There is no such loop now: ``vbias`` comes from an open-loop source follower of a diode-connected replica.
+     - ``wakeup`` and ``burst`` show the ``vbias`` step response in the whole driver.

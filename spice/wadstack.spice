@@ -1,0 +1,65 @@
+* wadstack: four-section stacked distributed amplifier with enable-gated bias
+
+.include inductor_q.spice
+.include wire_loads.spice
+
+.subckt wadstack in out vcc gnd en hs
+
+* input DC block, 2 x 7.35 pF
+xcin in in_dc cap_cmim w=70u l=70u m=2
+
+* input line
+xlin0 in_dc tap_in1 inductor_q inductance=113.5p f1=10g f2=35g
+xlin1 tap_in1 tap_in2 inductor_q inductance=227p f1=10g f2=35g
+xlin2 tap_in2 tap_in3 inductor_q inductance=227p f1=10g f2=35g
+xlin3 tap_in3 tap_in4 inductor_q inductance=227p f1=10g f2=35g
+xlin4 tap_in4 in_end inductor_q inductance=113.5p f1=10g f2=35g
+
+* far-end termination into vbias, so it carries only base current
+xrterm_in in_end vbias gnd rsil w=4u l=27.35u m=1 b=0
+
+* collector line, back-terminated into vcc
+xrterm_out vcc col_end gnd rsil w=4u l=27.35u m=1 b=0
+xlout0 col_end tap_out1 inductor_q inductance=113.5p f1=10g f2=35g
+xlout1 tap_out1 tap_out2 inductor_q inductance=227p f1=10g f2=35g
+xlout2 tap_out2 tap_out3 inductor_q inductance=227p f1=10g f2=35g
+xlout3 tap_out3 tap_out4 inductor_q inductance=227p f1=10g f2=35g
+xlout4 tap_out4 line inductor_q inductance=113.5p f1=10g f2=35g
+
+* line padding to 91 fF a section with the cell and its wiring
+xpad_in1 tap_in1 gnd cap_cmim w=5.4u l=5.4u m=1
+xpad_in2 tap_in2 gnd cap_cmim w=5.4u l=5.4u m=1
+xpad_in3 tap_in3 gnd cap_cmim w=5.4u l=5.4u m=1
+xpad_in4 tap_in4 gnd cap_cmim w=5.4u l=5.4u m=1
+xpad_out1 tap_out1 gnd cap_cmim w=6.3u l=6.3u m=1
+xpad_out2 tap_out2 gnd cap_cmim w=6.3u l=6.3u m=1
+xpad_out3 tap_out3 gnd cap_cmim w=6.3u l=6.3u m=1
+xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
+
+* gain cells
+xcell1 tap_in1 tap_out1 va vb gnd gain_cell
+xcell2 tap_in2 tap_out2 va vb gnd gain_cell
+xcell3 tap_in3 tap_out3 va vb gnd gain_cell
+xcell4 tap_in4 tap_out4 va vb gnd gain_cell
+
+* choke and feed
+* The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V.
+xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
+xrfeed feed vcc gnd rsil w=20u l=11.58u m=1 b=0
+
+* output DC block, 4 x 7.35 pF
+xcout line out cap_cmim w=70u l=70u m=4
+
+* damped vcc decoupling, 28 x 7.35 pF
+* The 3 ohm in series damps the bench feed's 0.5 nH near 1 GHz.
+xrdamp vcc decouple gnd rsil w=20u l=7.29u m=1 b=0
+xcdec decouple gnd cap_cmim w=70u l=70u m=28
+
+* bias
+xbias vcc gnd en hs vbias iref bias_gen
+xstack vcc line gnd iref va vb stack_bias
+
+* estimated wiring
+xwires tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 va vb vbias gnd wire_loads
+
+.ends wadstack

@@ -1,0 +1,58 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {gain_cell} -360 -300 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=va}
+C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vb}
+C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=gnd}
+
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=out}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=b3}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=n2}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
+T {Nx 8: 14 mA at 1.75 mA per emitter} 60 -40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=n2}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=b2}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=n1}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=gnd}
+T {equal to Q3 for equal Vbe} 60 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l9 lab=n1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=in}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=e1}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=gnd}
+T {equal to Q3, input tap of the line} 60 360 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=Re w=10e-6 l=25e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 370 0 1 {name=l13 lab=e1}
+C {devices/lab_pin.sym} 200 430 0 1 {name=l14 lab=gnd}
+T {18.5 ohm: I*Re 0.26 V, gm_eff 40 mS} 230 390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R3 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=l15 lab=vb}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l16 lab=b3}
+T {100 ohm: small drop of base current} -420 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C3 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=l17 lab=b3}
+C {devices/lab_pin.sym} -100 30 0 0 {name=l18 lab=gnd}
+T {18 fF: equal shares at 10 GHz with Ccb of Q3} -90 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=R2 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -200 170 0 0 {name=l19 lab=va}
+C {devices/lab_pin.sym} -200 230 0 0 {name=l20 lab=b2}
+T {100 ohm: small drop of base current} -420 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 170 0 0 {name=l21 lab=b2}
+C {devices/lab_pin.sym} -100 230 0 0 {name=l22 lab=gnd}
+T {120 fF: Q1 collector near 20 ohm at 10 GHz} -90 240 0 0 0.2 0.2 {}

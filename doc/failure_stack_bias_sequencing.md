@@ -14,4 +14,9 @@ The ladder was redrawn. A 140 ohm rppd sits between the line and the top switch,
 
 ## Still open
 
-`iref` now follows `vbias` (see the bias generator's note), so the ladder opens once the stack current has gone, but the stack devices still pass 1.6 V during the wake-up and shut-down transients (Q3 of the cell nearest the output is the worst). These figures are on the pending list under the rows `wakeup_vce`, `pdown_vce` and `burst_vce`.
+The rows `wakeup_vce`, `pdown_vce` and `burst_vce` are not met. Two attempts are recorded.
+
+1. The redrawn ladder above, with `iref` made of a 20 uA copy of the reference plus a current that follows `vbias` (see the bias generator's note), so the ladder opens once the stack current has gone. In the whole driver at slow_cold, Q3 of every cell reaches 2.46 V at 14 ns into the wake-up: the stacks draw base current from `vb` (then held only by the 4 uA keep-alive) before `iref` is large enough to close the ladder, and `vb` sags to 1.9 V. After shut-down Q3 rests at 1.57 V at 3.8 V (about 1.8 V at 4.0 V), because `vb` parks at 0.68 of vcc. The sign-off figures are 2.41 to 2.97 V through wake-up, 2.29 to 2.52 V through an `en` fall, and 2.84 to 3.15 V over a burst.
+2. A 40 uA copy of the reference in `iref`, 35 kohm gate resistors and a keep-alive that parks `vb` at 0.74 of vcc. Q3 then reached 2.76 V at 9.5 ns at slow_cold, worse than before: the middle switch now closes before the top one, whose drive passes through the diode-connected level PMOS, and pulls `vb` down to 1.8 V onto the uncharged lower ladder. This attempt was not kept.
+
+A third attempt should close the top switch before the middle one (a level device in the middle drive too, or a delay), and hold `vb` with a stronger source during the few ns before the ladder closes.

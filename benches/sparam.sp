@@ -27,6 +27,8 @@ tran 20p 40n
 let logic_high = v(en_source)[length(v(en_source)) - 1]
 alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 .endc
+* The AC operating point is taken with every npn13G2's self-heating off, because
+* with it the operating point gives NaN in ngspice; the figures are at ambient.
 .include build/thermal.ctl
 .control
 sp dec 40 50meg 110g

@@ -7,10 +7,7 @@ vsupply supply 0 {vdd}
 lsupply supply supply_r 0.5n
 rsupply supply_r vcc 0.2
 
-* logic pins through 50 ohm
-* en rises at 1 ns, and is then held high for the operating point
-* The enabled operating point is taken from the end of a wake-up transient, because
-* a cold start of the self-heating npn13G2 models fails in gmin and source stepping.
+* logic pins; en wakes the driver at 1 ns, and is then held high for the operating point
 ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic})
 ren en_source en 50
 vhs hs_source 0 {hs*vlogic}

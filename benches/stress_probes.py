@@ -2,11 +2,13 @@
 
 Reads the leaf netlists and the top level, flattens the hierarchy below the
 bench instance `xdut`, and lists every npn13G2 and every MOS by the nets on
-their terminals. Writes two files: `.save` lines for those nets, and a
-control block that leaves `vce_peak` and `mos_peak` (volts) in the current
-plot, with the names of the worst devices in `vce_worst` and `mos_worst`,
-and `vce_least`, the least Vce of the gain cells' stack devices. The deck
-defines `stress_window` (1 where the time counts, 0 elsewhere) first.
+their terminals. Writes `.save` lines for those nets, and a control block
+that leaves `vce_peak` and `mos_peak` (volts) in the current plot, with the
+names of the worst devices in `vce_worst` and `mos_worst`, and `vce_least`,
+the least Vce of the gain cells' stack devices. The deck defines
+`stress_window` (1 where the time counts, 0 elsewhere) first. With
+--thermal it also writes the control block that turns off every npn13G2's
+self-heating for the AC benches' operating point.
 """
 
 import argparse

@@ -8,7 +8,7 @@ CONFIG := signoff/wadstack.toml
 MAIN_BENCHES := sparam thd wakeup pdown startup burst noise
 PYTHON ?= python3
 
-.PHONY: all netlists blocks test unit signoff clean
+.PHONY: all netlists blocks test unit signoff crossings clean
 
 all: netlists
 	@for bench in $(MAIN_BENCHES); do \
@@ -34,6 +34,10 @@ build/prbs7.spice: benches/prbs7.py benches/measure.py
 
 blocks: netlists
 	signoff sim $(CONFIG) gain_cell_block --corner tt --samples 0
+
+# every figure of the crossing runs, misses too, into doc/crossings.md
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

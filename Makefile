@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gain_cell stack_bias bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-TOP := spice/wadstack.spice spice/wire_loads.spice spice/inductor_q.spice
+TOP := spice/wadstack.spice spice/core.spice spice/wire_loads.spice spice/inductor_q.spice
 CONFIG := signoff/wadstack.toml
 MAIN_BENCHES := sparam thd wakeup pdown startup burst noise
 PYTHON ?= python3
@@ -26,7 +26,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 build/stress.ctl: $(NETLISTS) $(TOP) benches/stress_probes.py
 	$(PYTHON) benches/stress_probes.py $(NETLISTS) $(TOP) \
-		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl
+		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl \
+		--rise build/rise_keep.ctl build/rise_apply.ctl
 
 build/prbs7.spice: benches/prbs7.py benches/measure.py
 	@mkdir -p build

@@ -2,6 +2,7 @@
 
 .include inductor_q.spice
 .include wire_loads.spice
+.include core.spice
 
 .subckt wadstack in out vcc gnd en hs
 
@@ -36,12 +37,6 @@ xpad_out2 tap_out2 gnd cap_cmim w=6.3u l=6.3u m=1
 xpad_out3 tap_out3 gnd cap_cmim w=6.3u l=6.3u m=1
 xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
 
-* gain cells
-xcell1 tap_in1 tap_out1 va vb gnd gain_cell
-xcell2 tap_in2 tap_out2 va vb gnd gain_cell
-xcell3 tap_in3 tap_out3 va vb gnd gain_cell
-xcell4 tap_in4 tap_out4 va vb gnd gain_cell
-
 * choke and feed
 * The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V.
 xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
@@ -55,9 +50,8 @@ xcout line out cap_cmim w=70u l=70u m=4
 xrdamp vcc decouple gnd rsil w=20u l=7.29u m=1 b=0
 xcdec decouple gnd cap_cmim w=70u l=70u m=28
 
-* bias
-xbias vcc gnd en hs vbias iref bias_gen
-xstack vcc line gnd iref va vb stack_bias
+* cells and bias
+xcore tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc gnd en hs core
 
 * estimated wiring
 xwires tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 va vb vbias gnd wire_loads

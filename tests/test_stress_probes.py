@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -53,3 +54,54 @@ def test_least_vce_only_for_stack_cells(tmp_path):
     stacked.write_text((CASES / "stress_cell.spice").read_text().replace("leaf", "gain_cell"))
     stress_probes.main([str(stacked), "--control", str(control), "--save", str(tmp_path / "stress.save")])
     assert "let margin = vecmin((v(vcc) - v(xdut.x1.mid))*stress_window + 1e3*outside)" in control.read_text()
+
+
+def rise_decks(tmp_path, first, second):
+    keep = tmp_path / "keep.ctl"
+    apply = tmp_path / "apply.ctl"
+    stress_probes.main([str(CASES / "stress_cell.spice"), "--control", str(tmp_path / "c"),
+                        "--save", str(tmp_path / "s"), "--rise", str(keep), str(apply)])
+    deck = tmp_path / "rise.sp"
+    deck.write_text(
+        "rise of two devices\n"
+        f"v1 xdut.x1.xq1.t 0 pwl(0 0 1n {first})\n"
+        f"v2 xdut.x2.xq1.t 0 pwl(0 0 1n {second})\n"
+        ".control\ntran 0.1n 2n\n.endc\n"
+        f".include {keep}\n"
+        '.control\necho "first = $rise_0"\necho "second = $rise_1"\n.endc\n.end\n')
+    return keep.read_text(), apply.read_text(), deck
+
+
+def ngspice_figures(deck):
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("rise_peak_k", "first", "second"):
+            figures[name] = float(value)
+    return figures
+
+
+def test_rise_blocks_name_every_npn(tmp_path):
+    keep, apply, _ = rise_decks(tmp_path, 1, 2)
+    assert "let rise = v(xdut.x1.xq1.t)[length(time) - 1]" in keep
+    assert "alter @q.xdut.x2.xq1.qnpn13g2[dtemp] = $rise_1" in apply
+    assert "xm1" not in keep + apply
+
+
+@pytest.mark.parametrize("first, second", [(12, 31), (31, 12)])
+def test_rise_keeps_final_values_and_peak(tmp_path, first, second):
+    _, _, deck = rise_decks(tmp_path, first, second)
+    figures = ngspice_figures(deck)
+    assert figures["first"] == pytest.approx(first, rel=1e-3)
+    assert figures["second"] == pytest.approx(second, rel=1e-3)
+    assert figures["rise_peak_k"] == pytest.approx(31, rel=1e-3)
+
+
+def test_rise_without_temperature_node_fails(tmp_path):
+    _, _, deck = rise_decks(tmp_path, 12, 31)
+    deck.write_text(deck.read_text().replace("v2 xdut.x2.xq1.t", "v2 other"))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "rise_peak_k" not in run.stdout

@@ -24,19 +24,21 @@ tran 20p 40n
 let logic_high = v(en_source)[length(v(en_source)) - 1]
 alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 .endc
+.include build/rise_keep.ctl
 * The AC operating point is taken with every npn13G2's self-heating off, because
-* with it the operating point gives NaN in ngspice; the figures are at ambient.
+* with it the operating point gives NaN in ngspice; the first pass is at ambient.
 .include build/thermal.ctl
 .control
 noise v(out) vsource lin 1 10g 10g
-setplot noise1
-
-* noise figure against the source resistor at the run temperature
-let kelvin = 273.15 + @rsource[temp]
-let source_density = 4*1.380649e-23*kelvin*50
-let nf_10g_db = 10*log10(inoise_spectrum^2/source_density)
-let onoise_10g_nv = onoise_spectrum*1e9
-echo "nf_10g_db = $&nf_10g_db"
-echo "onoise_10g_nv = $&onoise_10g_nv"
+set suffix = ""
 .endc
+.include benches/noise_figures.ctl
+
+* The same run with every npn13G2 at its own temperature rise from the wake-up transient.
+.include build/rise_apply.ctl
+.control
+noise v(out) vsource lin 1 10g 10g
+set suffix = "_junction"
+.endc
+.include benches/noise_figures.ctl
 .end

@@ -26,7 +26,7 @@ alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 .endc
 .include build/rise_keep.ctl
 * The AC operating point is taken with every npn13G2's self-heating off, because
-* with it the operating point gives NaN in ngspice; the figures are at ambient.
+* with it the operating point gives NaN in ngspice; the first pass is at ambient.
 .include build/thermal.ctl
 .control
 set suffix = ""

@@ -26,7 +26,8 @@ rload out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 100n 0 2p
+* With a 2 ps step limit ngspice stops at slow_hot with "timestep too small" in Q1 during wake-up.
+tran 1p 100n 0 1p
 wrdata burst.dat v(out)
 meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
 meas tran icc_after avg i(vsupply) from=95n to=100n

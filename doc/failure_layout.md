@@ -1,0 +1,14 @@
+# Layout failures
+
+The core is drawn by one Magic script from the kit's KLayout PCells. These are the failures we met on the way, in
+`signoff run signoff/core.toml` (drawn checks) unless said otherwise.
+
+## Gain cell
+
+| Seen | Cause | Fix |
+|---|---|---|
+| nSDB.e (24) and CntB.h1 (48) on the base and collector contacts of every npn13G2 | The device script erased every text of the PCells, and the kit's deck finds an npn13G2 (and a substrate tie) by its text on TEXT (63/0). Unrecognised, the device's own contacts break the generic rules. | Keep the texts on TEXT and erase only those on other layers. Magic reads TEXT as comments, so they name no net. |
+| pSD.b between the stacked devices | Devices 7.2 um apart leave 0.09 um between their pSD. | A pitch of 7.5 um, which leaves 0.39 um. |
+| LVS: ports `in` and `gnd` shorted | The first draft took `in` down on Metal3 across the Metal3 part of the gnd bus. | `in` runs on TopMetal2 and the gnd bus is Metal2 only. |
+| LVS: Q1's base on a net of its own, `in` only on TopMetal2 | Magic writes no TopVia2 into a via area under 1.9 um on a side (0.9 um cut, 0.5 um border), so the stack from Q1's base stopped at TopMetal1. | Via areas of at least 2.0 by 2.2 um wherever TopVia2 is meant. |
+| TM1.b between the two MIM top plates | C2's top plate spans 0.09 to 8.91 um of the 9 um MIM, not 0.49 to 8.51 as C3's, and came 1.58 um from C3's. | C2 moved 0.3 um down. |

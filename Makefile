@@ -7,10 +7,14 @@ TOP := spice/wadstack.spice spice/core.spice spice/wire_loads.spice spice/induct
 CONFIG := signoff/wadstack.toml
 MAIN_BENCHES := sparam thd wakeup pdown startup burst noise
 PYTHON ?= python3
+# the Python that has KLayout's module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/gain_cell.gds build/layout/core.gds
 
-.PHONY: all netlists blocks test unit signoff crossings clean
+.PHONY: all netlists layout plot blocks test unit signoff crossings clean
 
-all: netlists
+all: netlists layout
 	@for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -32,6 +36,27 @@ build/stress.ctl: $(NETLISTS) $(TOP) benches/stress_probes.py
 build/prbs7.spice: benches/prbs7.py benches/measure.py
 	@mkdir -p build
 	$(PYTHON) benches/prbs7.py $@
+
+# kit PCells, one GDS each, for Magic to read
+build/devices/done: layout/devices.py
+	@mkdir -p build/devices
+	$(KLAYOUT_PYTHON) layout/devices.py build/devices
+	@touch $@
+
+# one Magic run writes every layout; a missing GDS fails, since Magic exits 0 on a script error
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl build/devices/done
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || (echo "$$gds not written, see build/layout/magic.log" && exit 1); done
+
+# picture of the core for the documents, committed with its generator
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@ 1400
 
 blocks: netlists
 	signoff sim $(CONFIG) gain_cell_block --corner tt --samples 0

@@ -164,10 +164,100 @@ proc draw_gain_cell {} {
     pin gnd metal2 -13.0 $cell_bottom -11.0 [expr {$cell_bottom + 2.0}]
 }
 
+# Core
+#
+# The cells sit 100 um apart, Q1 towards the input line below and Q3 towards the collector
+# line above. 100 um is under a twentieth of a wavelength at 70 GHz on chip, so each line
+# section stays lumped between its two taps, and it leaves room between taps for a
+# section's 227 pH.
+
+set cell_pitch 100.0
+set core_top 56.0
+set bus_width 1.4
+# Heights of the bias tree: va and vb each split in two and then in two again, so every cell
+# sees the same length of bus from the trunk.
+array set tree {va,x -8.7 va,pair 30.0 va,half 38.0 va,trunk 46.0
+                vb,x -11.3 vb,pair 33.0 vb,half 41.0 vb,trunk 49.0}
+
+proc bus {x1 y1 x2 y2} {
+    global bus_width
+    set half [expr {$bus_width / 2}]
+    if {$y1 == $y2} {
+        rect metal4 [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        rect metal3 [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc junction {x y} {
+    rect via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+proc draw_cell_array {trunk_end} {
+    global cell_pitch cell_top cell_bottom core_top tree
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$k * $cell_pitch}]
+        place gain_cell_body $x 0 xcell[expr {$k + 1}]
+        # tap_out up to the top edge
+        rect metal7 [expr {$x + 1.0}] $cell_top [expr {$x + 12.0}] $core_top
+    }
+    # gnd bus along the bottom, under all four cells and the bias blocks
+    rect metal2 -13.0 $cell_bottom $trunk_end [expr {$cell_bottom + 3.0}]
+
+    foreach net {va vb} {
+        set x0 $tree($net,x)
+        # each cell's line up to its pair's bar
+        for {set k 0} {$k < 4} {incr k} {
+            set x [expr {$x0 + $k * $cell_pitch}]
+            bus $x $cell_top $x $tree($net,pair)
+            junction $x $tree($net,pair)
+        }
+        # pair bars, the half bar joining their middles, and the trunk from its middle
+        foreach first {0 2} {
+            set left [expr {$x0 + $first * $cell_pitch}]
+            set right [expr {$left + $cell_pitch}]
+            set middle [expr {($left + $right) / 2}]
+            bus $left $tree($net,pair) $right $tree($net,pair)
+            bus $middle $tree($net,pair) $middle $tree($net,half)
+            junction $middle $tree($net,pair)
+            junction $middle $tree($net,half)
+        }
+        set left [expr {$x0 + 0.5 * $cell_pitch}]
+        set right [expr {$x0 + 2.5 * $cell_pitch}]
+        set middle [expr {($left + $right) / 2}]
+        bus $left $tree($net,half) $right $tree($net,half)
+        bus $middle $tree($net,half) $middle $tree($net,trunk)
+        junction $middle $tree($net,half)
+        junction $middle $tree($net,trunk)
+        bus $middle $tree($net,trunk) $trunk_end $tree($net,trunk)
+    }
+}
+
+proc draw_core {} {
+    global cell_pitch cell_top cell_bottom core_top tree
+    load core -quiet
+    set trunk_end 360.0
+    draw_cell_array $trunk_end
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$k * $cell_pitch}]
+        set n [expr {$k + 1}]
+        pin tap_in$n metal7 [expr {$x + 16.9}] $cell_bottom [expr {$x + 19.9}] [expr {$cell_bottom + 3.0}]
+        pin tap_out$n metal7 [expr {$x + 1.0}] [expr {$core_top - 3.0}] [expr {$x + 12.0}] $core_top
+    }
+    pin gnd metal2 -13.0 $cell_bottom -10.0 [expr {$cell_bottom + 3.0}]
+    foreach net {va vb} {
+        set y $tree($net,trunk)
+        pin $net metal4 [expr {$trunk_end - 2.0}] [expr {$y - 0.7}] [expr {$trunk_end + 0.7}] [expr {$y + 0.7}]
+    }
+}
+
 read_devices
 draw_gain_cell_body
 draw_gain_cell
+draw_core
 file mkdir $output_folder
-load gain_cell
-gds write $output_folder/gain_cell.gds
+foreach cell {gain_cell core} {
+    load $cell
+    gds write $output_folder/$cell.gds
+}
 quit -noprompt

@@ -12,8 +12,6 @@ DEVICES = {
     "cmim_w3p5_l3p5": ("cmim", {"w": "3.5u", "l": "3.5u"}),
     "ptap_w1_l8": ("ptap1", {"w": "1u", "l": "8u"}),
     "ptap_w8_l1": ("ptap1", {"w": "8u", "l": "1u"}),
-    "via_m1_m5": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}),
-    "via_m1_tm1": ("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}),
 }
 
 

@@ -164,6 +164,342 @@ proc draw_gain_cell {} {
     pin gnd metal2 -13.0 $cell_bottom -11.0 [expr {$cell_bottom + 2.0}]
 }
 
+# Bias blocks
+#
+# Each block is one row of devices on y = 0 with a routing channel above it. Every terminal
+# rises on Metal2 to its net's track, a Metal3 line across the channel. The rises stand at
+# distinct x, so they cross only tracks of other layers.
+
+set rises {}
+set cursor 0.0
+
+proc rise {net x y} {
+    global rises
+    lappend rises [list $net $x $y]
+}
+
+# one cut of Via1 centred on x y, wider than high for thin contacts
+proc via1_at {x y {half_width 0.2} {half_height 0.1}} {
+    rect via1 [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+# The next device's origin, gap um right of the last one's right edge
+proc advance {gap left} {
+    global cursor
+    set x [expr {$cursor + $gap + $left}]
+    return $x
+}
+
+proc reach {right} {
+    global cursor
+    set cursor $right
+}
+
+# 3.3 V MOS with fingers of w/fingers, source strips even, drain strips odd. Sources join on
+# a Metal2 bar below, drains on one above, gates on a poly contact bar further below.
+proc mos {kind w l fingers source drain gate {body ""}} {
+    set cell [format "%s_w%s_l%s_ng%d" $kind [string map {. p} [format %g $w]] [string map {. p} [format %g $l]] $fingers]
+    set x [advance 1.0 1.8]
+    set pitch [expr {$l + 0.38}]
+    set height [expr {double($w) / $fingers}]
+    set right [expr {$x + $fingers * $pitch + 0.30}]
+    place $cell $x 0
+    set first_drain ""
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set strip [expr {$x + 0.15 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            via1_at $strip 0.2 0.15 0.15
+            rect metal2 [expr {$strip - 0.15}] -0.9 [expr {$strip + 0.15}] 0.35
+            set last_source $strip
+        } else {
+            via1_at $strip [expr {$height - 0.2}] 0.15 0.15
+            rect metal2 [expr {$strip - 0.15}] [expr {$height - 0.35}] [expr {$strip + 0.15}] [expr {$height + 0.9}]
+            if {$first_drain eq ""} {set first_drain $strip}
+            set last_drain $strip
+        }
+    }
+    rect metal2 [expr {$x - 1.0}] -0.9 [expr {$last_source + 0.15}] -0.6
+    rise $source [expr {$x - 0.85}] -0.75
+    rect metal2 [expr {$first_drain - 0.15}] [expr {$height + 0.6}] [expr {$last_drain + 0.15}] [expr {$height + 0.9}]
+    rise $drain $last_drain [expr {$height + 0.75}]
+    # gate fingers down to one poly contact bar, then left to the gate's rise
+    set gate_left [expr {$x + 0.34}]
+    set gate_right [expr {$x + 0.34 + ($fingers - 1) * $pitch + $l}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set finger [expr {$x + 0.34 + $k * $pitch}]
+        rect poly $finger -1.6 [expr {$finger + $l}] -0.1
+    }
+    rect poly [expr {$gate_left - 0.1}] -2.2 [expr {$gate_right + 0.1}] -1.5
+    rect metal1 [expr {$x - 1.8}] -2.2 [expr {$gate_right + 0.1}] -1.5
+    rect pc $gate_left -2.05 $gate_right -1.65
+    via1_at [expr {$x - 1.65}] -1.85 0.15 0.2
+    rise $gate [expr {$x - 1.65}] -1.85
+    if {$kind eq "pmos" && $body ne ""} {
+        # n-well tie beside the device, its well joined to the device's
+        set tap [expr {$right + 1.2}]
+        place ntap_w1_l4 $tap 0
+        rect nwell [expr {$x - 0.62}] -0.62 [expr {$tap + 1.24}] [expr {max($height + 0.62, 4.24)}]
+        via1_at [expr {$tap + 0.5}] 3.5 0.2 0.2
+        rise $body [expr {$tap + 0.5}] 3.5
+        set right [expr {$tap + 1.24}]
+    }
+    reach $right
+}
+
+# Resistor of an odd number of segments: one end at the bottom left, the other at the top right
+proc resistor {kind w l segments bottom top {spacing 2.0}} {
+    set cell [format "%s_w%s_l%s_s%d" $kind [string map {. p} [format %g $w]] [string map {. p} [format %g $l]] $segments]
+    set x [advance 1.0 1.0]
+    set length [expr {round($l / $segments / 0.005) * 0.005}]
+    set contact [expr {$kind eq "rsil" ? 0.2 : 0.28}]
+    place $cell $x 0
+    set centre [expr {$x + $w / 2.0}]
+    via1_at $centre [expr {-$contact}]
+    rect metal2 [expr {$x - 0.9}] [expr {-$contact - 0.15}] [expr {$centre + 0.2}] [expr {-$contact + 0.15}]
+    rise $bottom [expr {$x - 0.75}] [expr {-$contact}]
+    set last [expr {$centre + ($segments - 1) * $spacing}]
+    via1_at $last [expr {$length + $contact}]
+    rise $top $last [expr {$length + $contact}]
+    reach [expr {$x + ($segments - 1) * $spacing + $w + 0.2}]
+}
+
+# npn13G2 with one emitter, in the orientation of the gain cells' devices
+proc npn {collector base emitter} {
+    set x [advance 1.0 3.4]
+    place npn13g2_nx1 $x 0
+    via1_at [expr {$x + 0.5}] 1.13
+    rise $collector [expr {$x + 0.5}] 1.13
+    rect metal1 [expr {$x - 2.4}] -1.26 [expr {$x - 0.9}] -1.02
+    via1_at [expr {$x - 2.2}] -1.14
+    rise $base [expr {$x - 2.2}] -1.14
+    rect metal2 [expr {$x + 0.9}] -0.5 [expr {$x + 2.4}] 0.5
+    rise $emitter [expr {$x + 2.25}] 0
+    reach [expr {$x + 3.35}]
+}
+
+# MIM: top plate up on TopMetal1 at its middle, bottom plate up on Metal5 at its left
+proc mim {side top bottom} {
+    set cell [format "cmim_w%s" [string map {. p} [format %g $side]]]
+    set x [advance 1.5 0.6]
+    place $cell $x 0
+    set middle [expr {$x + $side / 2.0}]
+    rect metal6 [expr {$middle - 1.5}] [expr {$side - 2.0}] [expr {$middle + 1.5}] [expr {$side + 4.0}]
+    stack 2 6 [expr {$middle - 1.0}] [expr {$side + 1.8}] [expr {$middle + 1.0}] [expr {$side + 3.5}]
+    rise $top $middle [expr {$side + 2.6}]
+    rect metal5 [expr {$x + 1.0}] $side [expr {$x + 3.0}] [expr {$side + 3.5}]
+    stack 2 5 [expr {$x + 1.0}] [expr {$side + 1.8}] [expr {$x + 3.0}] [expr {$side + 3.5}]
+    rise $bottom [expr {$x + 2.0}] [expr {$side + 2.6}]
+    reach [expr {$x + $side + 0.6}]
+}
+
+# PMOS sharing one n-well: well_start before the first, well_end with their body after the last
+proc well_start {} {
+    global cursor well_left
+    set well_left $cursor
+}
+
+proc well_end {body height} {
+    global well_left
+    set tap [advance 1.2 0.0]
+    place ntap_w1_l4 $tap 0
+    rect nwell [expr {$well_left + 1.0}] -0.62 [expr {$tap + 1.24}] [expr {max($height + 0.62, 4.24)}]
+    via1_at [expr {$tap + 0.5}] 3.5 0.2 0.2
+    rise $body [expr {$tap + 0.5}] 3.5
+    reach [expr {$tap + 1.24}]
+}
+
+# an n-well tie inside a shared well, at most 20 um from any PMOS (LU.a)
+proc well_tie {body} {
+    set tap [advance 1.2 0.0]
+    place ntap_w1_l4 $tap 0
+    via1_at [expr {$tap + 0.5}] 3.5 0.2 0.2
+    rise $body [expr {$tap + 0.5}] 3.5
+    reach [expr {$tap + 1.24}]
+}
+
+proc substrate_tie {} {
+    set x [advance 1.0 0.0]
+    place ptap_w1_l4 $x 0
+    via1_at [expr {$x + 0.5}] 3.5 0.2 0.2
+    rise gnd [expr {$x + 0.5}] 3.5
+    reach [expr {$x + 1.03}]
+}
+
+# Tracks from y0 up, one a net in the given order; the ports run across the whole block.
+# Returns the track heights, as a list of net and y.
+proc channel {y0 nets ports} {
+    global rises cursor channel_right
+    set right [expr {$cursor + 2.0}]
+    set channel_right $right
+    set heights {}
+    set index 0
+    foreach net $nets {
+        set y [expr {$y0 + 1.2 * $index}]
+        set xs {}
+        foreach entry $rises {
+            lassign $entry name x y_start
+            if {$name ne $net} continue
+            lappend xs $x
+            rect metal2 [expr {$x - 0.15}] [expr {$y_start - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+        }
+        if {[llength $xs] == 0} {error "net $net has no terminal"}
+        if {[lsearch $ports $net] >= 0} {
+            rect metal3 -1.0 [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+        } else {
+            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.25}]
+        }
+        lappend heights $net $y
+        incr index
+    }
+    foreach entry $rises {
+        if {[lsearch $nets [lindex $entry 0]] < 0} {error "net [lindex $entry 0] has no track"}
+    }
+    set rises {}
+    return $heights
+}
+
+# Block ports as labels on the tracks' right ends
+proc block_pins {heights ports right} {
+    foreach {net y} $heights {
+        if {[lsearch $ports $net] >= 0} {
+            pin $net metal3 [expr {$right - 1.0}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+        }
+    }
+}
+
+# stack_bias: the ladder from the line, its cut switches and their drives
+set stack_bias_ports {gnd vcc line iref va vb}
+proc draw_stack_bias_body {} {
+    global cursor stack_bias_ports stack_bias_tracks stack_bias_right channel_right
+    load stack_bias_body -quiet
+    set cursor 0.0
+    substrate_tie
+    # iref mirror: the input in the middle, an output on each side, dummies at the ends
+    mos nmos 2 1 1 gnd gnd gnd
+    mos nmos 2 1 1 gnd top_drive iref
+    mos nmos 2 1 1 gnd iref iref
+    mos nmos 2 1 1 gnd middle_gate iref
+    mos nmos 2 1 1 gnd gnd gnd
+    substrate_tie
+    resistor rhigh 0.5 338 13 iref va
+    # top cut
+    resistor rppd 2 0.81 1 line top_source
+    mos pmos 100 0.45 10 top_source vb top_gate top_source
+    resistor rhigh 0.5 13.4 1 top_source top_gate
+    mos pmos 2 0.45 1 top_gate top_drive top_drive top_gate
+    resistor rhigh 0.5 676 13 top_drive vb
+    # middle cut and level shift
+    mos pmos 100 0.45 10 vb middle_drain middle_gate vb
+    resistor rhigh 0.5 13.4 1 vb middle_gate
+    resistor rppd 2 1.057 1 middle_drain shift_top
+    resistor rppd 4 0.686 1 shift_top shift_anode
+    npn shift_anode shift_anode va
+    mim 57.7 shift_top va
+    # bottom
+    resistor rppd 4 0.639 1 va bottom_tap
+    mim 57.7 bottom_tap gnd
+    resistor rppd 2 3.595 1 bottom_tap bottom_diode
+    npn bottom_diode bottom_diode diode_middle
+    npn diode_middle diode_middle gnd
+    # keep-alive
+    resistor rhigh 0.5 101.4 3 vcc vb
+    resistor rhigh 0.5 120 3 vb va
+    substrate_tie
+    set stack_bias_tracks [channel 63.0 {gnd vcc line iref va vb top_drive middle_gate top_source top_gate
+        middle_drain shift_top shift_anode bottom_tap bottom_diode diode_middle} $stack_bias_ports]
+    set stack_bias_right $channel_right
+}
+
+proc draw_stack_bias {} {
+    global stack_bias_ports stack_bias_tracks stack_bias_right
+    load stack_bias -quiet
+    place stack_bias_body 0 0
+    block_pins $stack_bias_tracks $stack_bias_ports $stack_bias_right
+}
+
+# bias_gen: enable and range pins, reference, mirrors, replica of Q1 and the vbias follower
+set bias_gen_ports {gnd vcc en hs vbias iref}
+proc draw_bias_gen_body {} {
+    global cursor bias_gen_ports bias_gen_tracks bias_gen_right channel_right
+    load bias_gen_body -quiet
+    set cursor 0.0
+    # replica first, so that it stands beside the cells' Q1 at the same height
+    npn replica_base replica_base replica_emitter
+    resistor rsil 2 196.8 5 replica_emitter gnd 3.0
+    mos nmos 40 0.45 4 replica_base replica_gate replica_gate
+    substrate_tie
+    # follower and vbias
+    mos nmos 1 0.45 1 gnd follower_clamp disable
+    npn replica_gate replica_gate follower_clamp
+    mos nmos 100 0.45 10 vbias rail replica_gate
+    resistor rppd 2 25.2 1 vbias gnd
+    mim 70 vbias gnd
+    mim 70 vbias gnd
+    mim 70 vbias gnd
+    substrate_tie
+    # mirrors from the reference: units interleaved about the input, dummies at the ends
+    well_start
+    well_tie rail
+    mos pmos 2 0.5 1 rail rail rail
+    foreach unit {h l h l t h l h l t h l h m h l h t l h l h t l h l i} {
+        switch $unit {
+            t {well_tie rail}
+            h {mos pmos 2 0.5 1 high_leg replica_gate mirror_gate}
+            l {mos pmos 1.9 0.5 1 rail replica_gate mirror_gate}
+            m {mos pmos 4 0.5 1 rail mirror_gate mirror_gate}
+            i {mos pmos 2 0.5 1 rail iref mirror_gate}
+        }
+    }
+    mos pmos 2 0.5 1 rail rail rail
+    well_tie rail
+    mos pmos 0.45 1 1 rail mirror_gate enable_gate
+    mos pmos 30 0.45 3 rail high_leg range_low
+    well_tie rail
+    mos pmos 4 1 1 rail sense_gate sense_gate
+    mos pmos 4 1 1 rail iref sense_gate
+    well_end rail 10.0
+    # iref held on while vbias is up
+    mos nmos 8 1 1 sense_source sense_gate vbias
+    resistor rppd 1 15.1 1 sense_source gnd
+    substrate_tie
+    # reference
+    resistor rhigh 0.5 8.35 1 enable_gate reference_gate
+    npn reference_gate reference_gate sense_collector
+    npn sense_collector reference_base gnd
+    substrate_tie
+    mos nmos 4 1 1 reference_base mirror_gate reference_gate
+    resistor rppd 1 72.1 7 reference_base gnd
+    # logic pins and their inverters
+    resistor rppd 0.5 38.5 1 en enable_gate
+    resistor rhigh 0.5 147 3 enable_gate gnd
+    resistor rppd 0.5 38.5 1 hs range_gate
+    resistor rhigh 0.5 147 3 range_gate gnd
+    substrate_tie
+    mos nmos 4 0.45 1 gnd disable enable_gate
+    resistor rhigh 0.5 73.5 3 rail disable
+    mos nmos 1 0.45 1 range_source range_low range_gate
+    mos nmos 1 0.45 1 gnd range_source enable_gate
+    resistor rhigh 0.5 73.5 3 rail range_low
+    substrate_tie
+    # internal rail
+    npn vcc vcc rail
+    resistor rhigh 0.5 338 13 rail gnd
+    mim 52 rail gnd
+    substrate_tie
+    set bias_gen_tracks [channel 76.0 {gnd vcc en hs vbias iref rail enable_gate range_gate disable
+        range_low range_source reference_gate sense_collector reference_base mirror_gate replica_gate
+        high_leg replica_base replica_emitter follower_clamp sense_gate sense_source} $bias_gen_ports]
+    set bias_gen_right $channel_right
+}
+
+proc draw_bias_gen {} {
+    global bias_gen_ports bias_gen_tracks bias_gen_right
+    load bias_gen -quiet
+    place bias_gen_body 0 0
+    block_pins $bias_gen_tracks $bias_gen_ports $bias_gen_right
+}
+
 # Core
 #
 # The cells sit 100 um apart, Q1 towards the input line below and Q3 towards the collector
@@ -176,8 +512,14 @@ set core_top 56.0
 set bus_width 1.4
 # Heights of the bias tree: va and vb each split in two and then in two again, so every cell
 # sees the same length of bus from the trunk.
-array set tree {va,x -8.7 va,pair 30.0 va,half 38.0 va,trunk 46.0
-                vb,x -11.3 vb,pair 33.0 vb,half 41.0 vb,trunk 49.0}
+array set tree {va,x -8.7 va,pair 30.0 va,half 38.0 va,trunk 46.0 va,end 360.0
+                vb,x -11.3 vb,pair 33.0 vb,half 41.0 vb,trunk 49.0 vb,end 358.0}
+# Bias blocks to the right of cell 4, bias_gen on the cells' baseline so that its replica of
+# Q1 stands level with the cells' Q1, stack_bias above it. Their shared nets and the cells'
+# gnd bus meet on Metal4 lines in the gap.
+set bias_x 372.0
+set stack_bias_y 110.0
+array set riser {gnd 364.0 iref 366.0 vcc 368.0}
 
 proc bus {x1 y1 x2 y2} {
     global bus_width
@@ -193,7 +535,7 @@ proc junction {x y} {
     rect via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 
-proc draw_cell_array {trunk_end} {
+proc draw_cell_array {} {
     global cell_pitch cell_top cell_bottom core_top tree
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$k * $cell_pitch}]
@@ -202,7 +544,7 @@ proc draw_cell_array {trunk_end} {
         rect metal7 [expr {$x + 1.0}] $cell_top [expr {$x + 12.0}] $core_top
     }
     # gnd bus along the bottom, under all four cells and the bias blocks
-    rect metal2 -13.0 $cell_bottom $trunk_end [expr {$cell_bottom + 3.0}]
+    rect metal2 -13.0 $cell_bottom [expr {$tree(va,end) + 5.0}] [expr {$cell_bottom + 3.0}]
 
     foreach net {va vb} {
         set x0 $tree($net,x)
@@ -229,15 +571,50 @@ proc draw_cell_array {trunk_end} {
         bus $middle $tree($net,half) $middle $tree($net,trunk)
         junction $middle $tree($net,half)
         junction $middle $tree($net,trunk)
-        bus $middle $tree($net,trunk) $trunk_end $tree($net,trunk)
+        bus $middle $tree($net,trunk) $tree($net,end) $tree($net,trunk)
     }
 }
 
+proc track {tracks net} {
+    set index [lsearch $tracks $net]
+    if {$index < 0} {error "no track $net"}
+    return [lindex $tracks [expr {$index + 1}]]
+}
+
 proc draw_core {} {
-    global cell_pitch cell_top cell_bottom core_top tree
+    global cell_pitch cell_top cell_bottom core_top tree bias_x stack_bias_y riser
+    global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right
     load core -quiet
-    set trunk_end 360.0
-    draw_cell_array $trunk_end
+    draw_cell_array
+    place bias_gen_body $bias_x 0 xbias
+    place stack_bias_body $bias_x $stack_bias_y xstack
+    set block_left [expr {$bias_x - 1.0}]
+
+    # gnd, iref and vcc: each block's track left to its riser
+    foreach net {gnd iref vcc} {
+        set x $riser($net)
+        set y_low [track $bias_gen_tracks $net]
+        set y_high [expr {$stack_bias_y + [track $stack_bias_tracks $net]}]
+        foreach y [list $y_low $y_high] {
+            rect metal3 [expr {$x - 0.7}] [expr {$y - 0.25}] $block_left [expr {$y + 0.25}]
+            rect via3 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+        }
+        if {$net eq "gnd"} {
+            # down to the cells' gnd bus
+            set y_low [expr {$cell_bottom + 1.5}]
+            stack 2 4 [expr {$x - 0.5}] [expr {$y_low - 1.0}] [expr {$x + 0.5}] [expr {$y_low + 1.0}]
+        }
+        rect metal4 [expr {$x - 0.7}] [expr {$y_low - 1.0}] [expr {$x + 0.7}] [expr {$y_high + 0.25}]
+    }
+    # va and vb: up from the trunks on Metal3 into stack_bias's tracks; va's track is the lower
+    foreach net {va vb} {
+        set x $tree($net,end)
+        set y [expr {$stack_bias_y + [track $stack_bias_tracks $net]}]
+        junction $x $tree($net,trunk)
+        rect metal3 [expr {$x - 0.7}] [expr {$tree($net,trunk) - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.25}]
+        rect metal3 [expr {$x - 0.7}] [expr {$y - 0.25}] $block_left [expr {$y + 0.25}]
+    }
+
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$k * $cell_pitch}]
         set n [expr {$k + 1}]
@@ -247,16 +624,31 @@ proc draw_core {} {
     pin gnd metal2 -13.0 $cell_bottom -10.0 [expr {$cell_bottom + 3.0}]
     foreach net {va vb} {
         set y $tree($net,trunk)
-        pin $net metal4 [expr {$trunk_end - 2.0}] [expr {$y - 0.7}] [expr {$trunk_end + 0.7}] [expr {$y + 0.7}]
+        set x $tree($net,end)
+        pin $net metal4 [expr {$x - 4.0}] [expr {$y - 0.7}] [expr {$x - 2.0}] [expr {$y + 0.7}]
+    }
+    set x $riser(vcc)
+    pin vcc metal4 [expr {$x - 0.7}] 90.0 [expr {$x + 0.7}] 92.0
+    set right [expr {$bias_x + $stack_bias_right}]
+    set y [expr {$stack_bias_y + [track $stack_bias_tracks line]}]
+    pin line metal3 [expr {$right - 1.0}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    set right [expr {$bias_x + $bias_gen_right}]
+    foreach net {vbias en hs} {
+        set y [track $bias_gen_tracks $net]
+        pin $net metal3 [expr {$right - 1.0}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
     }
 }
 
 read_devices
 draw_gain_cell_body
 draw_gain_cell
+draw_stack_bias_body
+draw_stack_bias
+draw_bias_gen_body
+draw_bias_gen
 draw_core
 file mkdir $output_folder
-foreach cell {gain_cell core} {
+foreach cell {gain_cell core stack_bias bias_gen} {
     load $cell
     gds write $output_folder/$cell.gds
 }

@@ -3,16 +3,84 @@
 import os
 import sys
 
-DEVICES = {
-    # name: (PCell, parameters)
-    "npn13g2_nx8": ("npn13G2", {"Nx": 8}),
-    "rsil_w10_l25": ("rsil", {"w": "10u", "l": "25u"}),
-    "rppd_w2_l0p5": ("rppd", {"w": "2u", "l": "0.5u", "b": 0}),
-    "cmim_w9_l9": ("cmim", {"w": "9u", "l": "9u"}),
-    "cmim_w3p5_l3p5": ("cmim", {"w": "3.5u", "l": "3.5u"}),
-    "ptap_w1_l8": ("ptap1", {"w": "1u", "l": "8u"}),
-    "ptap_w8_l1": ("ptap1", {"w": "8u", "l": "1u"}),
-}
+def number(value):
+    """0.45 -> 0p45, for names"""
+    return f"{value:g}".replace(".", "p")
+
+
+def mos(kind, w, l, fingers=1):
+    """nmos or pmos, the 3.3 V devices; w in um over all fingers"""
+    name = f"{kind}_w{number(w)}_l{number(l)}_ng{fingers}"
+    pcell = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
+    return name, (pcell, {"w": f"{w}u", "l": f"{l}u", "ng": fingers})
+
+
+def resistor(kind, w, l, segments=1, spacing=2.0):
+    """rsil, rppd or rhigh; l in um over all segments, drawn in series up and down, an odd number"""
+    name = f"{kind}_w{number(w)}_l{number(l)}_s{segments}"
+    # segment length on the kit's 5 nm grid
+    length = round(l / segments / 0.005) * 0.005
+    parameters = {"w": f"{w}u", "l": f"{length:.3f}u", "NumberOfSegments": segments,
+                  "SegmentConnection": "Serial", "SegmentSpacing": f"{spacing}u"}
+    if kind != "rsil":
+        parameters["b"] = 0
+    return name, (kind, parameters)
+
+
+def mim(side):
+    return f"cmim_w{number(side)}", ("cmim", {"w": f"{side}u", "l": f"{side}u"})
+
+
+DEVICES = dict([
+    # gain cell
+    ("npn13g2_nx8", ("npn13G2", {"Nx": 8})),
+    ("rsil_w10_l25", ("rsil", {"w": "10u", "l": "25u"})),
+    ("rppd_w2_l0p5", ("rppd", {"w": "2u", "l": "0.5u", "b": 0})),
+    ("cmim_w9_l9", ("cmim", {"w": "9u", "l": "9u"})),
+    ("cmim_w3p5_l3p5", ("cmim", {"w": "3.5u", "l": "3.5u"})),
+    ("ptap_w1_l8", ("ptap1", {"w": "1u", "l": "8u"})),
+    ("ptap_w8_l1", ("ptap1", {"w": "8u", "l": "1u"})),
+    # bias blocks; long resistors in segments of a length on the 5 nm grid
+    ("npn13g2_nx1", ("npn13G2", {"Nx": 1})),
+    ("ptap_w1_l4", ("ptap1", {"w": "1u", "l": "4u"})),
+    ("ntap_w1_l4", ("ntap1", {"w": "1u", "l": "4u"})),
+    mos("nmos", 2, 1),
+    mos("nmos", 4, 0.45),
+    mos("nmos", 1, 0.45),
+    mos("nmos", 4, 1),
+    mos("nmos", 8, 1),
+    mos("nmos", 40, 0.45, 4),
+    mos("nmos", 100, 0.45, 10),
+    mos("pmos", 100, 0.45, 10),
+    mos("pmos", 2, 0.45),
+    mos("pmos", 4, 0.5),
+    mos("pmos", 0.45, 1),
+    mos("pmos", 1.9, 0.5),
+    mos("pmos", 2, 0.5),
+    mos("pmos", 30, 0.45, 3),
+    mos("pmos", 4, 1),
+    resistor("rhigh", 0.5, 338, 13),
+    resistor("rhigh", 0.5, 676, 13),
+    resistor("rhigh", 0.5, 13.4),
+    resistor("rhigh", 0.5, 101.4, 3),
+    resistor("rhigh", 0.5, 120, 3),
+    resistor("rhigh", 0.5, 147, 3),
+    resistor("rhigh", 0.5, 73.5, 3),
+    resistor("rhigh", 0.5, 8.35),
+    resistor("rppd", 2, 0.81),
+    resistor("rppd", 2, 1.057),
+    resistor("rppd", 4, 0.686),
+    resistor("rppd", 4, 0.639),
+    resistor("rppd", 2, 3.595),
+    resistor("rppd", 0.5, 38.5),
+    resistor("rppd", 1, 72.1, 7),
+    resistor("rppd", 2, 25.2),
+    resistor("rppd", 1, 15.1),
+    resistor("rsil", 2, 196.8, 5, 3.0),
+    mim(57.7),
+    mim(52),
+    mim(70),
+])
 
 
 def kit_path():

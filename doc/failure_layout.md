@@ -12,3 +12,10 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 | LVS: ports `in` and `gnd` shorted | The first draft took `in` down on Metal3 across the Metal3 part of the gnd bus. | `in` runs on TopMetal2 and the gnd bus is Metal2 only. |
 | LVS: Q1's base on a net of its own, `in` only on TopMetal2 | Magic writes no TopVia2 into a via area under 1.9 um on a side (0.9 um cut, 0.5 um border), so the stack from Q1's base stopped at TopMetal1. | Via areas of at least 2.0 by 2.2 um wherever TopVia2 is meant. |
 | TM1.b between the two MIM top plates | C2's top plate spans 0.09 to 8.91 um of the 9 um MIM, not 0.49 to 8.51 as C3's, and came 1.58 um from C3's. | C2 moved 0.3 um down. |
+
+## Bias blocks
+
+| Seen | Cause | Fix |
+|---|---|---|
+| LU.a (26) in bias_gen | The mirror PMOS share one n-well over about 120 um with a single tie at its end, and the rule wants a tie within 20 um of every PMOS. | Well ties among the mirror units, placed symmetrically about the reference, and at both ends. |
+| LU.b in bias_gen | The logic NMOS stood 59 um from the nearest substrate tie. | Substrate ties beside the reference NMOS and the logic NMOS. |

@@ -10,7 +10,7 @@ PYTHON ?= python3
 # the Python that has KLayout's module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/gain_cell.gds build/layout/core.gds
+LAYOUTS := $(foreach cell,gain_cell stack_bias bias_gen core,build/layout/$(cell).gds)
 
 .PHONY: all netlists layout plot blocks test unit signoff crossings clean
 

@@ -99,6 +99,8 @@ proc draw_gain_cell_body {} {
     set yr -30.0
     place rsil_w10_l25 $xr $yr Re
     rect metal2 1.495 [expr {$yr + 25.0}] 11.455 -0.785
+    # Metal3 doubles the strap for the cell's 14 mA.
+    stack 2 3 1.6 [expr {$yr + 25.5}] 11.35 -1.0
     rect via1 1.6 [expr {$yr + 25.09}] 11.35 [expr {$yr + 25.31}]
     rect via1 1.6 [expr {$yr - 0.31}] 11.35 [expr {$yr - 0.09}]
 
@@ -109,6 +111,11 @@ proc draw_gain_cell_body {} {
     foreach x {-10.0 -1.0 16.0 25.0} {
         place ptap_w8_l1 $x -33.5
         rect via1 [expr {$x + 0.3}] -33.35 [expr {$x + 7.7}] -32.65
+    }
+    # TopMetal1 over the bus carries the return current of all four cells in the core.
+    rect metal6 $xleft $cell_bottom $xright -30.5
+    foreach x {-12.0 -4.5 3.0 10.5 20.5 27.5} {
+        stack 2 6 $x -33.5 [expr {$x + 5.0}] -31.0
     }
 
     # in: Q1's base from its right end straight down to TopMetal2 at the bottom edge
@@ -543,8 +550,9 @@ proc draw_cell_array {} {
         # tap_out up to the top edge
         rect metal7 [expr {$x + 1.0}] $cell_top [expr {$x + 12.0}] $core_top
     }
-    # gnd bus along the bottom, under all four cells and the bias blocks
+    # gnd bus along the bottom, under all four cells and on to the bias blocks
     rect metal2 -13.0 $cell_bottom [expr {$tree(va,end) + 5.0}] [expr {$cell_bottom + 3.0}]
+    rect metal6 -13.0 $cell_bottom [expr {$tree(va,end) + 5.0}] [expr {$cell_bottom + 3.5}]
 
     foreach net {va vb} {
         set x0 $tree($net,x)
@@ -602,7 +610,7 @@ proc draw_core {} {
         if {$net eq "gnd"} {
             # down to the cells' gnd bus
             set y_low [expr {$cell_bottom + 1.5}]
-            stack 2 4 [expr {$x - 0.5}] [expr {$y_low - 1.0}] [expr {$x + 0.5}] [expr {$y_low + 1.0}]
+            stack 2 6 [expr {$x - 0.5}] [expr {$y_low - 1.0}] [expr {$x + 0.5}] [expr {$y_low + 1.0}]
         }
         rect metal4 [expr {$x - 0.7}] [expr {$y_low - 1.0}] [expr {$x + 0.7}] [expr {$y_high + 0.25}]
     }
@@ -621,7 +629,7 @@ proc draw_core {} {
         pin tap_in$n metal7 [expr {$x + 16.9}] $cell_bottom [expr {$x + 19.9}] [expr {$cell_bottom + 3.0}]
         pin tap_out$n metal7 [expr {$x + 1.0}] [expr {$core_top - 3.0}] [expr {$x + 12.0}] $core_top
     }
-    pin gnd metal2 -13.0 $cell_bottom -10.0 [expr {$cell_bottom + 3.0}]
+    pin gnd metal6 -13.0 $cell_bottom -10.0 [expr {$cell_bottom + 3.5}]
     foreach net {va vb} {
         set y $tree($net,trunk)
         set x $tree($net,end)

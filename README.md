@@ -53,6 +53,27 @@ Over ten fixed-seed mismatch samples at tt, the peak Vce at 2.0 Vpp lies between
 
 The AC figures (`sparam`, `noise`) come from devices at the ambient temperature: their self-heating is turned off for the operating point, because the self-heating model's operating point does not converge with ngspice 45. The stack devices run 10 to 30 K above ambient in the tone and burst benches, which keep the full model. The S11 stretch row is set by the input DC block below 1 GHz: S11 is better than -14 dB from 1 to 30 GHz at tt.
 
+## Layout
+
+The core (four gain cells and both bias blocks, the ports of `.subckt core`) is drawn by one Magic script, `layout/core.tcl`, from the kit's KLayout PCells, which `layout/devices.py` writes one GDS at a time. `make layout` builds the GDS of the gain cell, `stack_bias`, `bias_gen` and the core into `build/layout/`, and `make plot` draws `doc/core_layout.png` from the core's GDS.
+
+![core](doc/core_layout.png)
+
+In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends, and the `iref` mirror of `stack_bias` has its input between its two outputs. `signoff/core.toml` checks each drawn block and the core, and holds the core to one row of its own.
+
+| Cell | Area | DRC errors | LVS | Wiring capacitance (Magic, to all nets) |
+|---|---|---|---|---|
+| `gain_cell` | 2,726 um² | 0 | match | 82 fF in all; `in` 8.8 fF, `out` 11.7 fF |
+| `stack_bias` | 25,948 um² | 0 | match | 641 fF in all |
+| `bias_gen` | 64,617 um² | 0 | match | 1,608 fF in all |
+| `core` | 223,830 um² | 0 | match | 2,725 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
+
+| Row | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|---|---|
+| `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.48 | 12.33 | 10.59 | 15.93 | mA |
+
+The figures are from one `signoff run signoff/core.toml` of this commit and from `signoff extract signoff/core.toml` for the capacitances. The slow_hot current is below its floor on the schematic too (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
+
 ## Running it
 
 ```
@@ -60,7 +81,7 @@ python3 -m pip install numpy scikit-rf matplotlib pytest
 make test
 ```
 
-The first command installs the Python packages that the benches, the measurement code and its tests import. `make test` netlists the leaf cells from xschem, runs the unit tests and then the whole sign-off run, `signoff run signoff/wadstack.toml`, which simulates every bench at every corner and over the mismatch samples. `make` alone netlists the cells and runs the main benches at tt, printing their figures. The kit is taken from `$PDK_ROOT`, and ngspice, xschem and signoff must be on the path. `.ci/run` does all of this in a clean clone, with an empty HOME.
+The first command installs the Python packages that the benches, the measurement code and its tests import. `make test` netlists the leaf cells from xschem, runs the unit tests and then the whole sign-off run, `signoff run signoff/wadstack.toml`, which simulates every bench at every corner and over the mismatch samples. `make` alone netlists the cells and runs the main benches at tt, printing their figures. The kit is taken from `$PDK_ROOT`, and ngspice, xschem and signoff must be on the path. `make layout` needs Magic on the path and a Python with KLayout's module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`). `.ci/run` does all of this in a clean clone, with an empty HOME.
 
 ## Sign-off
 
@@ -74,5 +95,6 @@ The first command installs the Python packages that the benches, the measurement
 | `spice/` | the top level, the inductor model and the wire loads |
 | `benches/` | ngspice decks, the measurement code (`measure.py`), the device lists for the stress figures (`stress_probes.py`) and the PRBS7 source (`prbs7.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `tests/` | unit tests of the measurement code; inputs we wrote are in `tests/cases/` |
-| `doc/` | the design review and notes on design failures |
+| `tests/` | unit tests of the measurement code; inputs we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
+| `layout/` | the Magic script that draws the core, the device writer and the picture script |
+| `doc/` | the design review, notes on design failures and the core's picture |

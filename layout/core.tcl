@@ -332,12 +332,22 @@ proc substrate_tie {} {
     reach [expr {$x + 1.03}]
 }
 
-# Tracks from y0 up, one a net in the given order; the ports run across the whole block.
-# Returns the track heights, as a list of net and y.
-proc channel {y0 nets ports} {
-    global rises cursor channel_right
+# Tracks 1.5 um over the highest terminal, ports first, then the other nets from left to
+# right; the ports run across the whole block. Returns the track heights, as a list of net and y.
+proc channel {ports} {
+    global rises cursor channel_right channel_top
     set right [expr {$cursor + 2.0}]
     set channel_right $right
+    set nets {}
+    set y0 0.0
+    foreach net $ports {
+        if {[lsearch -index 0 $rises $net] >= 0} {lappend nets $net}
+    }
+    foreach entry [lsort -real -index 1 $rises] {
+        lassign $entry net x y_start
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+        set y0 [expr {max($y0, $y_start + 1.5)}]
+    }
     set heights {}
     set index 0
     foreach net $nets {
@@ -350,7 +360,6 @@ proc channel {y0 nets ports} {
             rect metal2 [expr {$x - 0.15}] [expr {$y_start - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.25}]
             rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
         }
-        if {[llength $xs] == 0} {error "net $net has no terminal"}
         if {[lsearch $ports $net] >= 0} {
             rect metal3 -1.0 [expr {$y - 0.25}] $right [expr {$y + 0.25}]
         } else {
@@ -359,9 +368,7 @@ proc channel {y0 nets ports} {
         lappend heights $net $y
         incr index
     }
-    foreach entry $rises {
-        if {[lsearch $nets [lindex $entry 0]] < 0} {error "net [lindex $entry 0] has no track"}
-    }
+    set channel_top $y
     set rises {}
     return $heights
 }
@@ -413,8 +420,7 @@ proc draw_stack_bias_body {} {
     resistor rhigh 0.5 101.4 3 vcc vb
     resistor rhigh 0.5 120 3 vb va
     substrate_tie
-    set stack_bias_tracks [channel 63.0 {gnd vcc line iref va vb top_drive middle_gate top_source top_gate
-        middle_drain shift_top shift_anode bottom_tap bottom_diode diode_middle} $stack_bias_ports]
+    set stack_bias_tracks [channel $stack_bias_ports]
     set stack_bias_right $channel_right
 }
 
@@ -428,7 +434,7 @@ proc draw_stack_bias {} {
 # bias_gen: enable and range pins, reference, mirrors, replica of Q1 and the vbias follower
 set bias_gen_ports {gnd vcc en hs vbias iref}
 proc draw_bias_gen_body {} {
-    global cursor bias_gen_ports bias_gen_tracks bias_gen_right channel_right
+    global cursor bias_gen_ports bias_gen_tracks bias_gen_right bias_gen_top channel_right channel_top
     load bias_gen_body -quiet
     set cursor 0.0
     # replica first, so that it stands beside the cells' Q1 at the same height
@@ -494,10 +500,9 @@ proc draw_bias_gen_body {} {
     resistor rhigh 0.5 338 13 rail gnd
     mim 52 rail gnd
     substrate_tie
-    set bias_gen_tracks [channel 76.0 {gnd vcc en hs vbias iref rail enable_gate range_gate disable
-        range_low range_source reference_gate sense_collector reference_base mirror_gate replica_gate
-        high_leg replica_base replica_emitter follower_clamp sense_gate sense_source} $bias_gen_ports]
+    set bias_gen_tracks [channel $bias_gen_ports]
     set bias_gen_right $channel_right
+    set bias_gen_top $channel_top
 }
 
 proc draw_bias_gen {} {
@@ -525,7 +530,6 @@ array set tree {va,x -8.7 va,pair 30.0 va,half 38.0 va,trunk 46.0 va,end 360.0
 # Q1 stands level with the cells' Q1, stack_bias above it. Their shared nets and the cells'
 # gnd bus meet on Metal4 lines in the gap.
 set bias_x 372.0
-set stack_bias_y 110.0
 array set riser {gnd 364.0 iref 366.0 vcc 368.0}
 
 proc bus {x1 y1 x2 y2} {
@@ -590,10 +594,12 @@ proc track {tracks net} {
 }
 
 proc draw_core {} {
-    global cell_pitch cell_top cell_bottom core_top tree bias_x stack_bias_y riser
-    global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right
+    global cell_pitch cell_top cell_bottom core_top tree bias_x riser
+    global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right bias_gen_top
     load core -quiet
     draw_cell_array
+    # stack_bias's lowest shapes reach 3.4 um under its row
+    set stack_bias_y [expr {ceil($bias_gen_top + 6.0)}]
     place bias_gen_body $bias_x 0 xbias
     place stack_bias_body $bias_x $stack_bias_y xstack
     set block_left [expr {$bias_x - 1.0}]
@@ -636,7 +642,8 @@ proc draw_core {} {
         pin $net metal4 [expr {$x - 4.0}] [expr {$y - 0.7}] [expr {$x - 2.0}] [expr {$y + 0.7}]
     }
     set x $riser(vcc)
-    pin vcc metal4 [expr {$x - 0.7}] 90.0 [expr {$x + 0.7}] 92.0
+    set y [track $bias_gen_tracks vcc]
+    pin vcc metal4 [expr {$x - 0.7}] [expr {$y + 1.0}] [expr {$x + 0.7}] [expr {$y + 3.0}]
     set right [expr {$bias_x + $stack_bias_right}]
     set y [expr {$stack_bias_y + [track $stack_bias_tracks line]}]
     pin line metal3 [expr {$right - 1.0}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]

@@ -64,13 +64,13 @@ In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector st
 | Cell | Area | DRC errors | LVS | Wiring capacitance (Magic, to all nets) |
 |---|---|---|---|---|
 | `gain_cell` | 2,726 um² | 0 | match | 82 fF in all; `in` 8.8 fF, `out` 11.7 fF |
-| `stack_bias` | 25,948 um² | 0 | match | 641 fF in all |
-| `bias_gen` | 64,617 um² | 0 | match | 1,608 fF in all |
-| `core` | 223,830 um² | 0 | match | 2,725 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
+| `stack_bias` | 25,580 um² | 0 | match | 638 fF in all |
+| `bias_gen` | 63,459 um² | 0 | match | 1,578 fF in all |
+| `core` | 219,660 um² | 0 | match | 2,690 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.48 | 12.33 | 10.59 | 15.93 | mA |
+| `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.48 | 12.34 | 10.61 | 15.93 | mA |
 
 The figures are from one `signoff run signoff/core.toml` of this commit and from `signoff extract signoff/core.toml` for the capacitances. The slow_hot current is below its floor on the schematic too (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
 

@@ -8,8 +8,7 @@ core cell current at the core's own bias
 vsupply vcc 0 {vdd}
 vline line 0 {vline_dc}
 
-* en and hs rise at 1 ns: the core wakes from power-down, since its enabled operating point
-* fails with self-heating on
+* en and hs rise at 1 ns, so the core wakes from power-down as in the driver's benches
 ven en 0 pwl(0 0 1n 0 1.2n {vlogic})
 vhs hs 0 pwl(0 0 1n 0 1.2n {vlogic})
 

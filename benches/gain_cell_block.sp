@@ -1,5 +1,8 @@
 gain_cell block bench
 
+* the cell as drawn in the core, with its wiring capacitance
+.include build/extracted/gain_cell.spice
+
 * Line level 0.3 V under the supply, as after the feed resistor and choke
 .param vbias_dc=1.17 vline_dc={vdd - 0.3} va_dc=2.25 vb_dc=3.35 vsig_pk=0.5
 .param ladder_ohm=750 tap_va=0.12 tap_vb=0.52 base_wire_cap=0

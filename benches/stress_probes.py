@@ -12,6 +12,7 @@ self-heating for the AC benches' operating point.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,8 @@ MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 GROUND = {"0"}
 TOP_PORTS = ["in", "out", "vcc", "0", "en", "hs"]
 STACK_CELL = "gain_cell"
+# the extracted core is flat: its stack devices are named xcellN_xqM
+FLAT_STACK_DEVICE = re.compile(r"\.xcell\d+_xq[123]$")
 
 
 def read_cards(paths):
@@ -123,7 +126,7 @@ def control_block(devices):
             lines.append("  let vce_peak = stress")
             lines.append(f'  set vce_worst = "{device}"')
             lines.append("end")
-            if owner == STACK_CELL:
+            if owner == STACK_CELL or FLAT_STACK_DEVICE.search(device):
                 lines.append(f"let margin = vecmin(({difference(collector, emitter)})*stress_window + 1e3*outside)")
                 lines.append("if margin < vce_least")
                 lines.append("  let vce_least = margin")

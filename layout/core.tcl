@@ -129,7 +129,7 @@ proc draw_gain_cell_body {} {
     set xres -6.6
     foreach {name y c_device c_x c_y} [list \
             2 $y2 cmim_w9_l9 21.0 1.6 \
-            3 $y3 cmim_w3p5_l3p5 21.0 11.9] {
+            3 $y3 cmim_w2p8_l2p8 21.0 11.9] {
         set yres [expr {$y - 1.92}]
         place rppd_w2_l0p5 $xres $yres R$name
         rect metal1 [expr {$xres + 1.0}] [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]

@@ -37,7 +37,7 @@ DEVICES = dict([
     ("rsil_w10_l25", ("rsil", {"w": "10u", "l": "25u"})),
     ("rppd_w2_l0p5", ("rppd", {"w": "2u", "l": "0.5u", "b": 0})),
     ("cmim_w9_l9", ("cmim", {"w": "9u", "l": "9u"})),
-    ("cmim_w3p5_l3p5", ("cmim", {"w": "3.5u", "l": "3.5u"})),
+    ("cmim_w2p8_l2p8", ("cmim", {"w": "2.8u", "l": "2.8u"})),
     ("ptap_w1_l8", ("ptap1", {"w": "1u", "l": "8u"})),
     ("ptap_w8_l1", ("ptap1", {"w": "8u", "l": "1u"})),
     # bias blocks; long resistors in segments of a length on the 5 nm grid

@@ -54,6 +54,6 @@ xcdec decouple gnd cap_cmim w=70u l=70u m=28
 xcore tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc gnd en hs core
 
 * estimated wiring
-xwires tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 va vb vbias gnd wire_loads
+xwires vbias gnd wire_loads
 
 .ends wadstack

@@ -105,3 +105,20 @@ def test_rise_without_temperature_node_fails(tmp_path):
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "rise_peak_k" not in run.stdout
+
+
+def test_least_vce_for_flat_stack_devices(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(
+        ".subckt core top bottom control gnd\n"
+        "Xcell1_XQ3 top control cell1_mid gnd npn13g2 nx=8\n"
+        "Xstack_XDshift top top bottom gnd npn13g2 nx=1\n"
+        ".ends\n"
+        ".subckt wadstack in out vcc gnd en hs\n"
+        "xcore vcc out en gnd core\n"
+        ".ends\n")
+    control = tmp_path / "stress.ctl"
+    stress_probes.main([str(flat), "--control", str(control), "--save", str(tmp_path / "stress.save")])
+    text = control.read_text()
+    assert "let margin = vecmin((v(vcc) - v(xdut.xcore.cell1_mid))*stress_window + 1e3*outside)" in text
+    assert text.count("let margin") == 1

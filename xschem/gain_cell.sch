@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} -200 -30 0 0 {name=l15 lab=vb}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l16 lab=b3}
 T {100 ohm: small drop of base current} -420 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C3 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C3 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l17 lab=b3}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l18 lab=gnd}
-T {18 fF: equal shares at 10 GHz with Ccb of Q3} -90 40 0 0 0.2 0.2 {}
+T {12 fF: equal shares at 10 GHz with Ccb of Q3 and the drawn base wiring} -90 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=R2 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l19 lab=va}

@@ -79,7 +79,9 @@ crossings: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's checks first, then the driver on the extracted core
 signoff: netlists
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -18,7 +18,7 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
 |---|---|---|---|
 | `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 8) stacked, 18.4 ohm rsil degeneration, 100 ohm rppd base feeds with 120 fF and 18 fF MIM on the upper bases |
 | `stack_bias` | xschem leaf | `vcc line gnd iref va vb` | a ladder hung from the collector line that holds the upper bases at their shares of the stack, cut at the top and in the middle in power-down, with a keep-alive ladder from vcc |
-| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a Vbe/R reference started by `en`, a diode-connected replica of Q1 and a follower that drives `vbias`, and `iref` for the ladder's switches |
+| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rhigh and rsil emitter resistor holds the cell current over temperature and the resistor corners, a follower that drives `vbias`, and `iref` for the ladder's switches |
 | `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the terminations, the choke and feed resistor, the DC blocks, the damped decoupling, the four cells and both bias blocks |
 
 The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's. Estimated wiring capacitance sits in `spice/wire_loads.spice` until the core is drawn. The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.

@@ -21,3 +21,18 @@ A second pass kept the loop and made a 60 pF `vbias` capacitor its dominant pole
 - Its sensing npn sat at 1.65 V at slow_cold with a 20 kohm collector resistor; a diode-connected npn in its place holds it near 1 V.
 - At `en` rise the channel charge of the mirror's park PMOS (0.45/10 um) kicked the mirror gate 0.24 V above the rail, and a mirror PMOS saw 3.64 V at fast_hot. A 0.45/1 um device leaves 3.40 V.
 - The low-power range drew 55.03 % of the high-swing current at slow_cold (limit 55 %). The low-power leg went from 11 to 10 units and the high-swing leg from 10 to 11, which keeps the high-swing current.
+
+## Slow and hot corner
+
+At slow_hot (ss, wcs, 85 C, 4.0 V) the cell current fell to 10.6 mA against 14.5 mA at tt and 16.0 mA at fast_hot. The Vbe over rppd reference loses 13 % from 27 to 85 C and 10 % at the wcs resistor corner, and the replica lost another 5 to 8 %: the follower's Vgs exceeded that of Mlevel by 66 mV at ss and 104 mV at ff, because the two ran at current densities 2.5 times apart. At 10.6 mA the low-power range gave 6.7 % THD at 1.0 Vpp, and wake-up took 19.4 ns (hs = 1) and 20.0 ns (hs = 0), about 4 ns of it before `vbias` moved.
+
+The reference is now the Vbe difference of an 8:1 npn pair over 560 ohm of rppd. Each side is a copy of the former Vbe loop, fed from `enable_gate` by its own 25 kohm, so the two collector currents match and the pair needs no start-up. The replica's emitter resistor is 60 % rhigh and 40 % rsil. The rhigh corner (±25 %) then cancels the rppd corner of the reference against the rsil corner of the cell's emitter resistor, and the PTAT reference cancels the remaining temperature slope, since rhigh falls and rsil rises with temperature. An npn (Nx = 3) under the replica sinks three replica currents from `vbias`, so the follower and Mlevel run at the same current density in both ranges, and a 2.5 kohm base resistor gives the replica the drop that the cells' base current makes in the input termination. The reference runs at 100 uA into a 10 um mirror input, which pulls the mirror gate down 2.5 times faster, and the follower is twice as wide.
+
+Two steps failed on the way.
+
+- Feeding both sides of the pair from the `en` pin itself gave them a volt of headroom and the exact 8:1 difference, but the AC operating point of `sparam` at tt, hs = 0 then failed with "timestep too small" in every variant we tried. The feeds come from `enable_gate` again, with `Ren` cut from 20 to 5 kohm, so they keep about 0.6 V of headroom.
+- A diode from the rail to the follower's drain matched its Vds to that of Mlevel and removed most of the ff excess of the follower's Vgs, but it also made that operating point fail, so it was dropped.
+
+The cell current is now 14.9 mA at tt, 13.1 mA at slow_cold, 12.4 mA at slow_hot and 16.2 mA at fast_hot (transient operating point of the whole driver, hs = 1, Q1 emitter voltage over its rsil at each corner).
+
+S21 at 10 GHz and the bandwidth at slow_hot do not follow the bias current. With the former bias_gen and its reference resistor shortened, a cell current of 10.7, 12.4, 14.2 and 17.0 mA gave 9.11, 9.21, 9.25 and 9.14 dB at 10 GHz and a bandwidth of 12.0 to 12.9 GHz (`sparam` deck at slow_hot, hs = 1). The cell's gm at 14 mA is 30.4 mS at slow_hot against 40.0 mS at tt (`gain_cell_block`), because its rsil emitter resistor is 14 % high at wcs and 18 % high at 85 C. The rsil terminations of both lines rise by as much, which lifts S21 below a few GHz, so the 1 GHz level that sets the -3 dB point is about 2 dB above the 10 GHz level. The peak Vce at 2.0 Vpp at slow_hot (1.63 to 1.66 V over the same currents, Q2 or Q3 of the cell at the idle end) is set by the share of `va` and `vb`, not by the cell current.

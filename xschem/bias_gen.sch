@@ -134,24 +134,24 @@ C {devices/lab_pin.sym} 400 2150 0 0 {name=l70 sig_type=std_logic lab=enable_gat
 C {devices/lab_pin.sym} 440 2120 0 1 {name=l71 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 440 2150 0 1 {name=l72 sig_type=std_logic lab=rail}
 T {parks the mirror off; small, so en does not kick the gate above the rail} 460 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2150 0 0 {name=Mlow spiceprefix=X model=sg13_hv_pmos w=1.9e-6 l=0.5e-6 ng=1 m=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2150 0 0 {name=Mlow spiceprefix=X model=sg13_hv_pmos w=1.8e-6 l=0.5e-6 ng=1 m=10}
 C {devices/lab_pin.sym} 860 2180 0 1 {name=l73 sig_type=std_logic lab=replica_gate}
 C {devices/lab_pin.sym} 820 2150 0 0 {name=l74 sig_type=std_logic lab=mirror_gate}
 C {devices/lab_pin.sym} 860 2120 0 1 {name=l75 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 860 2150 0 1 {name=l76 sig_type=std_logic lab=rail}
-T {190 uA, low-power leg} 880 2080 0 0 0.2 0.2 {}
+T {180 uA, low-power leg} 880 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2150 0 0 {name=Mrange_switch spiceprefix=X model=sg13_hv_pmos w=30e-6 l=0.45e-6 ng=3 m=1}
 C {devices/lab_pin.sym} 1280 2180 0 1 {name=l77 sig_type=std_logic lab=high_leg}
 C {devices/lab_pin.sym} 1240 2150 0 0 {name=l78 sig_type=std_logic lab=range_low}
 C {devices/lab_pin.sym} 1280 2120 0 1 {name=l79 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 1280 2150 0 1 {name=l80 sig_type=std_logic lab=rail}
 T {opens the high-swing leg} 1300 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2410 0 0 {name=Mhigh spiceprefix=X model=sg13_hv_pmos w=2e-6 l=0.5e-6 ng=1 m=11}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2410 0 0 {name=Mhigh spiceprefix=X model=sg13_hv_pmos w=2.1e-6 l=0.5e-6 ng=1 m=11}
 C {devices/lab_pin.sym} 20 2440 0 1 {name=l81 sig_type=std_logic lab=replica_gate}
 C {devices/lab_pin.sym} -20 2410 0 0 {name=l82 sig_type=std_logic lab=mirror_gate}
 C {devices/lab_pin.sym} 20 2380 0 1 {name=l83 sig_type=std_logic lab=high_leg}
 C {devices/lab_pin.sym} 20 2410 0 1 {name=l84 sig_type=std_logic lab=rail}
-T {220 uA more for high-swing} 40 2340 0 0 0.2 0.2 {}
+T {230 uA more for high-swing} 40 2340 0 0 0.2 0.2 {}
 T {replica of Q1} 0 2640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2760 0 0 {name=Mlevel spiceprefix=X model=sg13_hv_nmos w=50e-6 l=0.45e-6 ng=5 m=1}
 C {devices/lab_pin.sym} 20 2730 0 1 {name=l85 sig_type=std_logic lab=replica_gate}

@@ -31,6 +31,7 @@ The reference is now the Vbe difference of an 8:1 npn pair over 560 ohm of rppd.
 Two steps failed on the way.
 
 - Feeding both sides of the pair from the `en` pin itself gave them a volt of headroom and the exact 8:1 difference, but the AC operating point of `sparam` at tt, hs = 0 then failed with "timestep too small" in every variant we tried. The feeds come from `enable_gate` again, with `Ren` cut from 20 to 5 kohm, so they keep about 0.6 V of headroom.
+- With the low-power leg at 19 um the low-power range drew 54.1 % of the high-swing current at slow_hot, because the replica now loses less of the low-power current to the Vbe offset between Q1 and the replica. The low-power leg went to 18 um and the high-swing leg to 23.1 um, which gives 51.8 % there.
 - A diode from the rail to the follower's drain matched its Vds to that of Mlevel and removed most of the ff excess of the follower's Vgs, but it also made that operating point fail, so it was dropped.
 
 The cell current is now 14.9 mA at tt, 13.1 mA at slow_cold, 12.4 mA at slow_hot and 16.2 mA at fast_hot (transient operating point of the whole driver, hs = 1, Q1 emitter voltage over its rsil at each corner).

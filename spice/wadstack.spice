@@ -16,11 +16,14 @@ xlin2 tap_in2 tap_in3 inductor_q inductance=227p f1=10g f2=35g
 xlin3 tap_in3 tap_in4 inductor_q inductance=227p f1=10g f2=35g
 xlin4 tap_in4 in_end inductor_q inductance=113.5p f1=10g f2=35g
 
+* Both terminations are rppd, which holds within 10 % over heat and corner. Of rsil they
+* rose by a third at slow_hot and lifted S21 below a few GHz.
+
 * far-end termination into vbias, so it carries only base current
-xrterm_in in_end vbias gnd rsil w=4u l=27.35u m=1 b=0
+xrterm_in in_end vbias gnd rppd w=20u l=3.58u m=1 b=0
 
 * collector line, back-terminated into vcc
-xrterm_out vcc col_end gnd rsil w=4u l=27.35u m=1 b=0
+xrterm_out vcc col_end gnd rppd w=20u l=3.58u m=1 b=0
 xlout0 col_end tap_out1 inductor_q inductance=113.5p f1=10g f2=35g
 xlout1 tap_out1 tap_out2 inductor_q inductance=227p f1=10g f2=35g
 xlout2 tap_out2 tap_out3 inductor_q inductance=227p f1=10g f2=35g

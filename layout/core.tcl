@@ -127,9 +127,10 @@ proc draw_gain_cell_body {} {
     # Bases of Q2 and Q3: rppd at the left end, MIM at the right end
     # Each rppd's top contact lines up with its base strip; its bottom contact takes the bias.
     set xres -6.6
+    # C3's top plate stands 1.7 um above C2's, over the 1.64 um of TM1.b.
     foreach {name y c_device c_x c_y} [list \
             2 $y2 cmim_w9_l9 21.0 1.6 \
-            3 $y3 cmim_w2p8_l2p8 21.0 11.9] {
+            3 $y3 cmim_w2p8_l2p8 21.0 12.1] {
         set yres [expr {$y - 1.92}]
         place rppd_w2_l0p5 $xres $yres R$name
         rect metal1 [expr {$xres + 1.0}] [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]
@@ -261,27 +262,30 @@ proc resistor {kind w l segments bottom top {spacing 2.0}} {
     set contact [expr {$kind eq "rsil" ? 0.2 : 0.28}]
     place $cell $x 0
     set centre [expr {$x + $w / 2.0}]
-    via1_at $centre [expr {-$contact}]
-    rect metal2 [expr {$x - 0.9}] [expr {-$contact - 0.15}] [expr {$centre + 0.2}] [expr {-$contact + 0.15}]
+    # Wide resistors take vias across their whole width, for a low contact resistance.
+    set half [expr {$w >= 4 ? $w / 2.0 - 0.3 : 0.2}]
+    via1_at $centre [expr {-$contact}] $half
+    rect metal2 [expr {$x - 0.9}] [expr {-$contact - 0.15}] [expr {$centre + $half}] [expr {-$contact + 0.15}]
     rise $bottom [expr {$x - 0.75}] [expr {-$contact}]
     set last [expr {$centre + ($segments - 1) * $spacing}]
-    via1_at $last [expr {$length + $contact}]
+    via1_at $last [expr {$length + $contact}] $half
     rise $top $last [expr {$length + $contact}]
     reach [expr {$x + ($segments - 1) * $spacing + $w + 0.2}]
 }
 
-# npn13G2 with one emitter, in the orientation of the gain cells' devices
-proc npn {collector base emitter} {
+# npn13G2 in the orientation of the gain cells' devices; its emitters stand 1.85 um apart
+proc npn {collector base emitter {emitters 1}} {
     set x [advance 1.0 3.4]
-    place npn13g2_nx1 $x 0
+    set extra [expr {($emitters - 1) * 1.85}]
+    place npn13g2_nx$emitters $x 0
     via1_at [expr {$x + 0.5}] 1.13
     rise $collector [expr {$x + 0.5}] 1.13
     rect metal1 [expr {$x - 2.4}] -1.26 [expr {$x - 0.9}] -1.02
     via1_at [expr {$x - 2.2}] -1.14
     rise $base [expr {$x - 2.2}] -1.14
-    rect metal2 [expr {$x + 0.9}] -0.5 [expr {$x + 2.4}] 0.5
-    rise $emitter [expr {$x + 2.25}] 0
-    reach [expr {$x + 3.35}]
+    rect metal2 [expr {$x + $extra + 0.9}] -0.5 [expr {$x + $extra + 2.4}] 0.5
+    rise $emitter [expr {$x + $extra + 2.25}] 0
+    reach [expr {$x + $extra + 3.35}]
 }
 
 # MIM: top plate up on TopMetal1 at its middle, bottom plate up on Metal5 at its left
@@ -437,16 +441,24 @@ proc draw_bias_gen_body {} {
     global cursor bias_gen_ports bias_gen_tracks bias_gen_right bias_gen_top channel_right channel_top
     load bias_gen_body -quiet
     set cursor 0.0
-    # replica first, so that it stands beside the cells' Q1 at the same height
-    npn replica_base replica_base replica_emitter
-    resistor rsil 2 196.8 5 replica_emitter gnd 3.0
-    mos nmos 40 0.45 4 replica_base replica_gate replica_gate
+    # replica first, so that it stands beside the cells' Q1 at the same height; the sink beside it
+    npn replica_collector replica_base replica_emitter
+    npn vbias replica_base sink_emitter 3
+    # Each rsil in one segment: every further segment adds the contact resistance of its ends,
+    # which raised the cell current 1.7 % over the schematic's.
+    resistor rsil 2 95 1 replica_emitter replica_middle
+    resistor rhigh 4 1.45 1 replica_middle gnd
+    resistor rsil 6 95 1 sink_emitter sink_middle
+    resistor rhigh 12 1.45 1 sink_middle gnd
+    resistor rppd 1 9.4 1 replica_collector replica_base
+    mos nmos 50 0.45 5 replica_collector replica_gate replica_gate
     substrate_tie
     # follower and vbias
     mos nmos 1 0.45 1 gnd follower_clamp disable
     npn replica_gate replica_gate follower_clamp
-    mos nmos 100 0.45 10 vbias rail replica_gate
-    resistor rppd 2 25.2 1 vbias gnd
+    mos nmos 200 0.45 20 vbias rail replica_gate
+    substrate_tie
+    resistor rppd 2 50.4 1 vbias gnd
     mim 70 vbias gnd
     mim 70 vbias gnd
     mim 70 vbias gnd
@@ -458,9 +470,9 @@ proc draw_bias_gen_body {} {
     foreach unit {h l h l t h l h l t h l h m h l h t l h l h t l h l i} {
         switch $unit {
             t {well_tie rail}
-            h {mos pmos 2 0.5 1 high_leg replica_gate mirror_gate}
-            l {mos pmos 1.9 0.5 1 rail replica_gate mirror_gate}
-            m {mos pmos 4 0.5 1 rail mirror_gate mirror_gate}
+            h {mos pmos 2.1 0.5 1 high_leg replica_gate mirror_gate}
+            l {mos pmos 1.8 0.5 1 rail replica_gate mirror_gate}
+            m {mos pmos 10 0.5 1 rail mirror_gate mirror_gate}
             i {mos pmos 2 0.5 1 rail iref mirror_gate}
         }
     }
@@ -476,15 +488,22 @@ proc draw_bias_gen_body {} {
     mos nmos 8 1 1 sense_source sense_gate vbias
     resistor rppd 1 15.1 1 sense_source gnd
     substrate_tie
-    # reference
+    # reference: the 8:1 pair, each side fed from its own end of the group
     resistor rhigh 0.5 8.35 1 enable_gate reference_gate
     npn reference_gate reference_gate sense_collector
+    # Qptat in two halves about Qsense, for a common centroid
+    npn ptat_collector ptat_base gnd 4
     npn sense_collector reference_base gnd
+    npn ptat_collector ptat_base gnd 4
+    npn ptat_gate ptat_gate ptat_collector
+    resistor rhigh 0.5 8.35 1 enable_gate ptat_gate
     substrate_tie
-    mos nmos 4 1 1 reference_base mirror_gate reference_gate
-    resistor rppd 1 72.1 7 reference_base gnd
+    mos nmos 10 1 1 reference_base mirror_gate reference_gate
+    mos nmos 10 1 1 ptat_base rail ptat_gate
+    resistor rppd 2 4 1 reference_base ptat_base
+    resistor rppd 1 13.3 1 ptat_base gnd
     # logic pins and their inverters
-    resistor rppd 0.5 38.5 1 en enable_gate
+    resistor rppd 0.5 9.6 1 en enable_gate
     resistor rhigh 0.5 147 3 enable_gate gnd
     resistor rppd 0.5 38.5 1 hs range_gate
     resistor rhigh 0.5 147 3 range_gate gnd

@@ -59,20 +59,20 @@ The core (four gain cells and both bias blocks, the ports of `.subckt core`) is 
 
 ![core](doc/core_layout.png)
 
-In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends, and the `iref` mirror of `stack_bias` has its input between its two outputs. `signoff/core.toml` checks each drawn block and the core, and holds the core to one row of its own.
+In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation, with the sink of three replica currents beside it. The eight-emitter side of its reference pair is drawn as two halves of four emitters on either side of the unit device, so that both sides share one centroid. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends, and the `iref` mirror of `stack_bias` has its input between its two outputs. `signoff/core.toml` checks each drawn block and the core, and holds the core to one row of its own.
 
 | Cell | Area | DRC errors | LVS | Wiring capacitance (Magic, to all nets) |
 |---|---|---|---|---|
-| `gain_cell` | 2,726 um² | 0 | match | 82 fF in all; `in` 8.8 fF, `out` 11.7 fF |
+| `gain_cell` | 2,726 um² | 0 | match | 83 fF in all; `in` 8.8 fF, `out` 11.7 fF |
 | `stack_bias` | 25,580 um² | 0 | match | 638 fF in all |
-| `bias_gen` | 63,459 um² | 0 | match | 1,578 fF in all |
-| `core` | 219,660 um² | 0 | match | 2,690 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
+| `bias_gen` | 92,645 um² | 0 | match | 2,169 fF in all |
+| `core` | 269,656 um² | 0 | match | 3,290 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.48 | 12.34 | 10.61 | 15.93 | mA |
+| `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.73 | 12.94 | 12.28 | 16.09 | mA |
 
-The figures are from one `signoff run signoff/core.toml` of this commit and from `signoff extract signoff/core.toml` for the capacitances. The slow_hot current is below its floor on the schematic too (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
+The figures are from one `signoff run signoff/core.toml` of this commit and from `signoff extract signoff/core.toml` for the capacitances. The fast_hot current is above its ceiling on the schematic too: the `core_current` deck, run by hand on the schematic netlist, gives 16.09 mA there and 14.73 mA at tt (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
 
 ## Running it
 

@@ -12,6 +12,7 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 | LVS: ports `in` and `gnd` shorted | The first draft took `in` down on Metal3 across the Metal3 part of the gnd bus. | `in` runs on TopMetal2 and the gnd bus is Metal2 only. |
 | LVS: Q1's base on a net of its own, `in` only on TopMetal2 | Magic writes no TopVia2 into a via area under 1.9 um on a side (0.9 um cut, 0.5 um border), so the stack from Q1's base stopped at TopMetal1. | Via areas of at least 2.0 by 2.2 um wherever TopVia2 is meant. |
 | TM1.b between the two MIM top plates | C2's top plate spans 0.09 to 8.91 um of the 9 um MIM, not 0.49 to 8.51 as C3's, and came 1.58 um from C3's. | C2 moved 0.3 um down. |
+| TM1.b between the two MIM top plates, once C3 had shrunk to 2.8 um | The 2.8 um MIM's top plate starts 0.14 um into it, not 0.49 um as the 3.5 um one's, so it came 1.53 um from C2's. | C3 moved 0.2 um up, 1.73 um from C2's plate. |
 
 ## Bias blocks
 
@@ -19,3 +20,4 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 |---|---|---|
 | LU.a (26) in bias_gen | The mirror PMOS share one n-well over about 120 um with a single tie at its end, and the rule wants a tie within 20 um of every PMOS. | Well ties among the mirror units, placed symmetrically about the reference, and at both ends. |
 | LU.b in bias_gen | The logic NMOS stood 59 um from the nearest substrate tie. | Substrate ties beside the reference NMOS and the logic NMOS. |
+| Cell current of the extracted core 1.7 % above the schematic's, 14.98 against 14.73 mA at tt and 16.48 against 16.09 mA at fast_hot (`core_current`, and the same deck on the schematic netlist) | The replica's and the sink's rsil were drawn in five segments of 19 um. Each segment adds the contact resistance of its two ends, about 5 % more on each resistor, and a larger replica resistor raises `vbias`. Split into the same five segments, the schematic gave the extracted current within 1 uA at tt and fast_hot. | Each rsil in one segment of 95 um. The extracted core then gives the schematic's current at every corner, and the channel of `bias_gen` stands 23 um higher. |

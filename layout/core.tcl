@@ -94,20 +94,25 @@ proc draw_gain_cell_body {} {
     stack 2 7 1.5 [expr {$y3 + 2.0}] 11.5 [expr {$y3 + 5.5}]
     rect metal7 1.0 [expr {$y3 + 1.5}] 12.0 $cell_top
 
-    # Re (rsil 10 by 25 um) under Q1, centred on it, 1 um clear of Q1's pSD
-    set xr 1.475
-    set yr -30.0
-    place rsil_w10_l25 $xr $yr Re
-    rect metal2 1.495 [expr {$yr + 25.0}] 11.455 -0.785
+    # Re (rppd 40 by 2.56 um, the schematic's two 20 um halves as one) under Q1, centred on it
+    set xr -13.525
+    set yr -8.06
+    place rppd_w40_l2p56 $xr $yr Re
+    set ytop [expr {$yr + 2.56 + 0.28}]
+    set ybottom [expr {$yr - 0.28}]
+    rect via1 [expr {$xr + 0.3}] [expr {$ytop - 0.11}] [expr {$xr + 39.7}] [expr {$ytop + 0.11}]
+    rect metal2 [expr {$xr + 0.2}] [expr {$ytop - 0.25}] [expr {$xr + 39.8}] [expr {$ytop + 0.25}]
+    rect metal2 -0.9 [expr {$ytop - 0.25}] 13.85 -0.785
     # Metal3 doubles the strap for the cell's 14 mA.
-    stack 2 3 1.6 [expr {$yr + 25.5}] 11.35 -1.0
-    rect via1 1.6 [expr {$yr + 25.09}] 11.35 [expr {$yr + 25.31}]
-    rect via1 1.6 [expr {$yr - 0.31}] 11.35 [expr {$yr - 0.09}]
+    stack 2 3 1.6 [expr {$ytop + 0.1}] 11.35 -1.0
+    # bottom contact straight down to the gnd bus
+    rect via1 [expr {$xr + 0.3}] [expr {$ybottom - 0.11}] [expr {$xr + 39.7}] [expr {$ybottom + 0.11}]
+    rect metal2 [expr {$xr + 0.2}] -30.05 [expr {$xr + 39.8}] [expr {$ybottom + 0.25}]
 
     # gnd bus on Metal2 along the bottom, with substrate ties under it
     set xleft -13.0
     set xright 34.0
-    rect metal2 $xleft $cell_bottom $xright [expr {$yr - 0.05}]
+    rect metal2 $xleft $cell_bottom $xright -30.05
     foreach x {-10.0 -1.0 16.0 25.0} {
         place ptap_w8_l1 $x -33.5
         rect via1 [expr {$x + 0.3}] -33.35 [expr {$x + 7.7}] -32.65
@@ -444,11 +449,11 @@ proc draw_bias_gen_body {} {
     # replica first, so that it stands beside the cells' Q1 at the same height; the sink beside it
     npn replica_collector replica_base replica_emitter
     npn vbias replica_base sink_emitter 3
-    # Each rsil in one segment: every further segment adds the contact resistance of its ends,
-    # which raised the cell current 1.7 % over the schematic's.
-    resistor rsil 2 95 1 replica_emitter replica_middle
+    # The copies of Re in one segment each: every further segment adds the contact resistance
+    # of its ends, which once raised the cell current 1.7 % over the schematic's.
+    resistor rppd 2 2.3 1 replica_emitter replica_middle
     resistor rhigh 4 1.45 1 replica_middle gnd
-    resistor rsil 6 95 1 sink_emitter sink_middle
+    resistor rppd 6 2.315 1 sink_emitter sink_middle
     resistor rhigh 12 1.45 1 sink_middle gnd
     resistor rppd 1 9.4 1 replica_collector replica_base
     mos nmos 50 0.45 5 replica_collector replica_gate replica_gate

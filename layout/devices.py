@@ -34,7 +34,7 @@ def mim(side):
 DEVICES = dict([
     # gain cell
     ("npn13g2_nx8", ("npn13G2", {"Nx": 8})),
-    ("rsil_w10_l25", ("rsil", {"w": "10u", "l": "25u"})),
+    ("rppd_w40_l2p56", ("rppd", {"w": "40u", "l": "2.56u", "b": 0})),
     ("rppd_w2_l0p5", ("rppd", {"w": "2u", "l": "0.5u", "b": 0})),
     ("cmim_w9_l9", ("cmim", {"w": "9u", "l": "9u"})),
     ("cmim_w2p8_l2p8", ("cmim", {"w": "2.8u", "l": "2.8u"})),
@@ -84,8 +84,8 @@ DEVICES = dict([
     resistor("rppd", 1, 9.4),
     resistor("rppd", 2, 50.4),
     resistor("rppd", 1, 15.1),
-    resistor("rsil", 2, 95),
-    resistor("rsil", 6, 95),
+    resistor("rppd", 2, 2.3),
+    resistor("rppd", 6, 2.315),
     mim(57.7),
     mim(52),
     mim(70),

@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 400 3020 0 0 {name=l100 sig_type=std_logic lab=replica_b
 C {devices/lab_pin.sym} 440 3050 0 1 {name=l101 sig_type=std_logic lab=sink_emitter}
 C {devices/lab_pin.sym} 440 3020 0 1 {name=l102 sig_type=std_logic lab=gnd}
 T {three replica currents, follower bias that scales with the range} 460 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3020 0 0 {name=Rsink_emitter spiceprefix=X model=rppd w=6e-6 l=2.316e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 840 3020 0 0 {name=Rsink_emitter spiceprefix=X model=rppd w=6e-6 l=2.315e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 840 2990 0 1 {name=l103 sig_type=std_logic lab=sink_emitter}
 C {devices/lab_pin.sym} 840 3050 0 1 {name=l104 sig_type=std_logic lab=sink_middle}
 T {a third of Rreplica} 880 2950 0 0 0.2 0.2 {}

@@ -10,4 +10,4 @@ The gain cell's emitter resistor and both line terminations were rsil. Its sheet
 
 ## Fix
 
-Re is now two rppd of 20 by 2.56 um in parallel, and each termination one rppd of 20 by 3.58 um. Their value moves by -8 to +8 % over the corners and the temperature range. The resistors of the replica in `bias_gen` that copy Re (`Rreplica`, `Rsink_emitter`) became rppd too, so the replica still tracks the cell. On the schematic, `sparam` at hs = 1 then gave 11.49 dB and 60.9 GHz at tt, 10.60 dB and 53.8 GHz at slow_cold, 10.33 dB and 50.6 GHz at slow_hot, and 12.29 dB and 68.0 GHz at fast_hot (`signoff sim signoff/wadstack.toml sparam --schematic`, one corner at a time).
+Re is now an rppd of 40 by 2.56 um, and each termination an rppd of 20 by 3.58 um. Their value moves by -8 to +8 % over the corners and the temperature range. The resistors of the replica in `bias_gen` that copy Re (`Rreplica`, `Rsink_emitter`) became rppd too, so the replica still tracks the cell. On the schematic, `sparam` at hs = 1 then gave 11.49 dB and 60.9 GHz at tt, 10.60 dB and 53.8 GHz at slow_cold, 10.33 dB and 50.6 GHz at slow_hot, and 12.29 dB and 68.0 GHz at fast_hot (`signoff sim signoff/wadstack.toml sparam --schematic`, one corner at a time).

@@ -39,8 +39,11 @@ build/extracted/core.spice: build/netlist/core.spice $(LAYOUTS)
 build/extracted/gain_cell.spice: build/netlist/gain_cell.spice $(LAYOUTS)
 	signoff extract signoff/core.toml gain_cell
 
-build/stress.ctl: build/extracted/core.spice $(TOP) benches/stress_probes.py
-	$(PYTHON) benches/stress_probes.py build/extracted/core.spice $(TOP) \
+build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+build/stress.ctl: build/extracted/core_merged.spice $(TOP) benches/stress_probes.py
+	$(PYTHON) benches/stress_probes.py build/extracted/core_merged.spice $(TOP) \
 		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl \
 		--rise build/rise_keep.ctl build/rise_apply.ctl
 

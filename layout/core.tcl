@@ -94,11 +94,11 @@ proc draw_gain_cell_body {} {
     stack 2 7 1.5 [expr {$y3 + 2.0}] 11.5 [expr {$y3 + 5.5}]
     rect metal7 1.0 [expr {$y3 + 1.5}] 12.0 $cell_top
 
-    # Re (rppd 40 by 2.56 um, the schematic's two 20 um halves as one) under Q1, centred on it
+    # Re (rppd 40 by 2.255 um) under Q1, centred on it
     set xr -13.525
     set yr -8.06
-    place rppd_w40_l2p56 $xr $yr Re
-    set ytop [expr {$yr + 2.56 + 0.28}]
+    place rppd_w40_l2p255 $xr $yr Re
+    set ytop [expr {$yr + 2.255 + 0.28}]
     set ybottom [expr {$yr - 0.28}]
     rect via1 [expr {$xr + 0.3}] [expr {$ytop - 0.11}] [expr {$xr + 39.7}] [expr {$ytop + 0.11}]
     rect metal2 [expr {$xr + 0.2}] [expr {$ytop - 0.25}] [expr {$xr + 39.8}] [expr {$ytop + 0.25}]
@@ -451,10 +451,10 @@ proc draw_bias_gen_body {} {
     npn vbias replica_base sink_emitter 3
     # The copies of Re in one segment each: every further segment adds the contact resistance
     # of its ends, which once raised the cell current 1.7 % over the schematic's.
-    resistor rppd 2 2.3 1 replica_emitter replica_middle
-    resistor rhigh 4 1.45 1 replica_middle gnd
-    resistor rppd 6 2.315 1 sink_emitter sink_middle
-    resistor rhigh 12 1.45 1 sink_middle gnd
+    resistor rppd 2 2.02 1 replica_emitter replica_middle
+    resistor rhigh 4 1.275 1 replica_middle gnd
+    resistor rppd 6 2.02 1 sink_emitter sink_middle
+    resistor rhigh 12 1.275 1 sink_middle gnd
     resistor rppd 1 9.4 1 replica_collector replica_base
     mos nmos 50 0.45 5 replica_collector replica_gate replica_gate
     substrate_tie

@@ -169,25 +169,25 @@ C {devices/lab_pin.sym} 820 2760 0 0 {name=l92 sig_type=std_logic lab=replica_ba
 C {devices/lab_pin.sym} 860 2790 0 1 {name=l93 sig_type=std_logic lab=replica_emitter}
 C {devices/lab_pin.sym} 860 2760 0 1 {name=l94 sig_type=std_logic lab=gnd}
 T {Q1 at about 1/45 of its current} 880 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2760 0 0 {name=Rreplica spiceprefix=X model=rppd w=2e-6 l=2.3e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 1260 2760 0 0 {name=Rreplica spiceprefix=X model=rppd w=2e-6 l=2.02e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 1260 2730 0 1 {name=l95 sig_type=std_logic lab=replica_emitter}
 C {devices/lab_pin.sym} 1260 2790 0 1 {name=l96 sig_type=std_logic lab=replica_middle}
-T {335 ohm, trimmed for 14.5 mA a cell at tt} 1300 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 3020 0 0 {name=Rreplica_high spiceprefix=X model=rhigh w=4e-6 l=1.45e-6 m=1 b=0 body=gnd}
+T {297 ohm, trimmed for 14.5 mA a cell at tt} 1300 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 3020 0 0 {name=Rreplica_high spiceprefix=X model=rhigh w=4e-6 l=1.275e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 0 2990 0 1 {name=l97 sig_type=std_logic lab=replica_middle}
 C {devices/lab_pin.sym} 0 3050 0 1 {name=l98 sig_type=std_logic lab=gnd}
-T {540 ohm; its corner cancels that of Rptat, and its fall with heat part of the PTAT rise} 40 2950 0 0 0.2 0.2 {}
+T {480 ohm; its corner cancels that of Rptat, and its fall with heat part of the PTAT rise} 40 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 3020 0 0 {name=Qsink spiceprefix=X model=npn13G2 Nx=3}
 C {devices/lab_pin.sym} 440 2990 0 1 {name=l99 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 400 3020 0 0 {name=l100 sig_type=std_logic lab=replica_base}
 C {devices/lab_pin.sym} 440 3050 0 1 {name=l101 sig_type=std_logic lab=sink_emitter}
 C {devices/lab_pin.sym} 440 3020 0 1 {name=l102 sig_type=std_logic lab=gnd}
 T {three replica currents, follower bias that scales with the range} 460 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3020 0 0 {name=Rsink_emitter spiceprefix=X model=rppd w=6e-6 l=2.315e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 840 3020 0 0 {name=Rsink_emitter spiceprefix=X model=rppd w=6e-6 l=2.02e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 840 2990 0 1 {name=l103 sig_type=std_logic lab=sink_emitter}
 C {devices/lab_pin.sym} 840 3050 0 1 {name=l104 sig_type=std_logic lab=sink_middle}
 T {a third of Rreplica} 880 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 3020 0 0 {name=Rsink_high spiceprefix=X model=rhigh w=12e-6 l=1.45e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 1260 3020 0 0 {name=Rsink_high spiceprefix=X model=rhigh w=12e-6 l=1.275e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 1260 2990 0 1 {name=l105 sig_type=std_logic lab=sink_middle}
 C {devices/lab_pin.sym} 1260 3050 0 1 {name=l106 sig_type=std_logic lab=gnd}
 T {a third of Rreplica_high} 1300 2950 0 0 0.2 0.2 {}

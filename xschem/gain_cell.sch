@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=e1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=gnd}
 T {equal to Q3, input tap of the line} 60 360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Re w=40e-6 l=2.56e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Re w=40e-6 l=2.255e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l13 lab=e1}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l14 lab=gnd}
-T {18.4 ohm of rppd: near flat over heat and corner, where rsil rises 34 %} 230 390 0 0 0.2 0.2 {}
+T {16.4 ohm of rppd: near flat over heat and corner, where rsil rises 34 %} 230 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R3 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l15 lab=vb}

@@ -33,7 +33,7 @@ build/netlist/core.spice: spice/core.spice $(NETLISTS)
 
 # The benches simulate the extracted core, so the stress probes list its devices.
 build/extracted/core.spice: build/netlist/core.spice $(LAYOUTS)
-	signoff extract $(CONFIG) core
+	signoff extract signoff/core.toml core
 
 # the gain cell's block bench simulates the cell as drawn in the core
 build/extracted/gain_cell.spice: build/netlist/gain_cell.spice $(LAYOUTS)

@@ -134,7 +134,7 @@ proc draw_gain_cell_body {} {
     set xres -6.6
     # C3's top plate stands 1.7 um above C2's, over the 1.64 um of TM1.b.
     foreach {name y c_device c_x c_y} [list \
-            2 $y2 cmim_w9_l9 21.0 1.6 \
+            2 $y2 cmim_w7p5_l7p5 21.0 1.6 \
             3 $y3 cmim_w2p8_l2p8 21.0 12.1] {
         set yres [expr {$y - 1.92}]
         place rppd_w2_l0p5 $xres $yres R$name

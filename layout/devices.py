@@ -36,7 +36,7 @@ DEVICES = dict([
     ("npn13g2_nx8", ("npn13G2", {"Nx": 8})),
     ("rppd_w40_l2p255", ("rppd", {"w": "40u", "l": "2.255u", "b": 0})),
     ("rppd_w2_l0p5", ("rppd", {"w": "2u", "l": "0.5u", "b": 0})),
-    ("cmim_w9_l9", ("cmim", {"w": "9u", "l": "9u"})),
+    ("cmim_w7p5_l7p5", ("cmim", {"w": "7.5u", "l": "7.5u"})),
     ("cmim_w2p8_l2p8", ("cmim", {"w": "2.8u", "l": "2.8u"})),
     ("ptap_w1_l8", ("ptap1", {"w": "1u", "l": "8u"})),
     ("ptap_w8_l1", ("ptap1", {"w": "8u", "l": "1u"})),

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -200 170 0 0 {name=l19 lab=va}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l20 lab=b2}
 T {100 ohm: small drop of base current} -420 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 170 0 0 {name=l21 lab=b2}
 C {devices/lab_pin.sym} -100 230 0 0 {name=l22 lab=gnd}
-T {120 fF: Q1 collector near 20 ohm at 10 GHz} -90 240 0 0 0.2 0.2 {}
+T {85 fF: equal 10 GHz shares with the 16.4 ohm Re and the drawn wiring} -90 240 0 0 0.2 0.2 {}

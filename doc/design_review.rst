@@ -108,3 +108,48 @@ Second review
      - serious
      - There is no such loop now: ``vbias`` comes from an open-loop source follower of a diode-connected replica.
      - ``wakeup`` and ``burst`` show the ``vbias`` step response in the whole driver.
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row at tt, slow_cold and fast_hot on the schematic. A review of it added the corner slow_hot and found six faults. Figures named in the fix column come from single-corner ``signoff sim`` runs of the commit that made the fix; the README gives those of the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At slow_hot the cell current was 10.5 mA, S21 at 10 GHz 9.1 dB, the bandwidth 12.9 GHz, the peak Vce at 2.0 Vpp 1.645 V and THD in the low-power range 6.7 %.
+     - serious
+     - Two causes. The Vbe over R reference fell hot and at the wcs resistor corner: ``bias_gen`` now has a PTAT reference and a replica resistor of rppd and rhigh, which hold the cell current within 12.3 to 16.1 mA over the four corners. The emitter resistor and the line terminations were rsil, which is a third high at slow_hot, so gm fell and S21 below a few GHz rose: they are rppd now, and Re is 16.4 ohm. On the extracted core S21 at 10 GHz is 10.5 dB and the bandwidth 47.7 GHz at slow_hot. The peak Vce is finding 4.
+     - Rows ``s21_10g``, ``bw_3db``, ``thd_lp`` and ``vce_peak`` at the new corner slow_hot; the core's own row ``cell_current``.
+   * - 2
+     - In ``wakeup`` at slow_hot Q3 of the output cell sat at 2.0 to 2.37 V for about 8 ns with 1 to 10 mA flowing, because only the keep-alive supplied the base currents before the ladder closed.
+     - serious
+     - STACK_FIX_2
+     - Rows ``wakeup_vce``, ``pdown_vce`` and ``burst_vce``.
+   * - 3
+     - ``burst`` stopped at slow_hot with "timestep too small" in Q1 of the first cell during the wake-up.
+     - serious
+     - The burst's step limit went from 2 to 1 ps; the run then completes at slow_hot.
+     - Rows ``burst``, ``burst_vce`` and ``mos_peak`` at slow_hot, which fail if the run stops.
+   * - 4
+     - The peak Vce at 2.0 Vpp was 1.584 to 1.594 V against 1.6 V, with Q2 of the last cell the worst device, and Q3 rested at 1.53 V in power-down at slow_hot.
+     - serious
+     - STACK_FIX_4
+     - Row ``vce_peak`` at every corner and over mismatch; the gain cell's own row ``share_10g`` holds the three devices' 10 GHz shares within 10 % of a third.
+   * - 5
+     - Wake-up took 19.4 ns (hs = 1) and 20.0 ns (hs = 0) at slow_hot against 20 ns, about 4 ns of it before ``vbias`` moved.
+     - moderate
+     - The new reference runs at 100 uA into a mirror input of 10 um, so the mirror gate moves 2.5 times faster, and the follower is twice as wide. ``bias_gen`` alone gave 14.8 and 12.6 ns at slow_hot.
+     - Row ``wakeup`` at every corner.
+   * - 6
+     - ``sparam`` and ``noise`` turned self-heating off for their operating point, so their devices sat 10 to 30 K below their junction temperature.
+     - moderate
+     - Both benches run a second pass with each npn13G2's ``dtemp`` set to its own temperature rise at the end of the wake-up transient, and print its figures with the suffix ``_junction``. At tt the stack runs up to 27 K above ambient, S21 at 10 GHz falls by 0.05 dB and the noise figure rises by 0.12 dB.
+     - Printed beside every AC figure; ``rise_peak_k`` gives the largest rise.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. Each finding below names the case that failed, its severity, what the design does about it, and the bench, row or test that would show the fault. Figures named here come from the schematic runs listed in the README.
+The plan was reviewed twice before design work, and the switched collector supply of the third ``stack_bias`` once more before it was built. Each finding below names the case that failed, its severity, what the design does about it, and the bench, row or test that would show the fault. Figures named here come from the schematic runs listed in the README.
 
 First review
 ------------
@@ -108,3 +108,42 @@ Second review
      - serious
      - There is no such loop now: ``vbias`` comes from an open-loop source follower of a diode-connected replica.
      - ``wakeup`` and ``burst`` show the ``vbias`` step response in the whole driver.
+
+Review of the switched supply
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At shut-down ``vbias`` decays while the switch is still on, and the ladder's 1 mA then drains the line for 18 ns: Q1 passes 1.6 V at near-zero current (``va`` at 1.9 V gives 1.73 V).
+     - serious
+     - ``en``'s fall opens the switch within about 2 ns (a 3 pF kick from the pin onto a 400 um pull-up PMOS), so the stack current, which decays over about 70 ns, takes ``supply`` and the line down while it still flows.
+     - Row ``pdown_vce`` at every corner; ``burst.vce_peak_v``.
+   * - 2
+     - The cascode PMOS's gate on a few-uA divider is kicked from 1.80 to 3.65 V by the upper gate's ramp, with ``supply`` still at 0: 3.73 V gate to drain.
+     - serious
+     - The cascode gate sits at 0.27 of vcc and carries 200 pF of MIM; it stays between 1.0 and 1.25 V through both edges.
+     - Row ``mos_peak``; ``wakeup.mos_peak_v`` and ``pdown.mos_peak_v``.
+   * - 3
+     - The gate pull-down NMOS sees 4.0 V drain to source and drain to gate in power-down.
+     - serious
+     - One npn diode sits between the switch gate and the pull-down, and a 1 Mohm park holds its node under 3.4 V, so no NMOS drain reaches vcc.
+     - As for 2.
+   * - 4
+     - A 1.5 ohm switch needs about 25 mm and 68 pC of gate charge, 23 mA for a 3 ns edge; held, that current would break ``lp_ratio`` and the power.
+     - moderate
+     - The switch is 6.6 mm per device (about 2.5 ohm at ss and 85 C) with 100 pF of damped decoupling on ``supply``. The gate current is large only on the edges: the pull-down's current source sees only 30 kohm of static load.
+     - Rows ``s21_10g``, ``thd_hs``, ``lp_ratio`` and ``power_hs``.
+   * - 5
+     - Without the cuts, ``vb`` rises by about 0.16 V and Q2 reaches about 1.68 V.
+     - moderate
+     - The switches' resistance is folded into the ladder's resistors, and the top and level resistors were set again for both ranges and both ends of the supply. Equal thirds in both ranges were not reached (see the stack_bias note).
+     - Rows ``vce_peak`` and ``wakeup_vce``.
+

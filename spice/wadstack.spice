@@ -19,8 +19,8 @@ xlin4 tap_in4 in_end inductor_q inductance=113.5p f1=10g f2=35g
 * far-end termination into vbias, so it carries only base current
 xrterm_in in_end vbias gnd rsil w=4u l=27.35u m=1 b=0
 
-* collector line, back-terminated into vcc
-xrterm_out vcc col_end gnd rsil w=4u l=27.35u m=1 b=0
+* collector line, back-terminated into the switched supply
+xrterm_out supply col_end gnd rsil w=4u l=27.35u m=1 b=0
 xlout0 col_end tap_out1 inductor_q inductance=113.5p f1=10g f2=35g
 xlout1 tap_out1 tap_out2 inductor_q inductance=227p f1=10g f2=35g
 xlout2 tap_out2 tap_out3 inductor_q inductance=227p f1=10g f2=35g
@@ -40,7 +40,7 @@ xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
 * choke and feed
 * The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V.
 xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
-xrfeed feed vcc gnd rsil w=20u l=11.58u m=1 b=0
+xrfeed feed supply gnd rsil w=20u l=11.58u m=1 b=0
 
 * output DC block, 4 x 7.35 pF
 xcout line out cap_cmim w=70u l=70u m=4
@@ -50,8 +50,12 @@ xcout line out cap_cmim w=70u l=70u m=4
 xrdamp vcc decouple gnd rsil w=20u l=7.29u m=1 b=0
 xcdec decouple gnd cap_cmim w=70u l=70u m=28
 
+* damped decoupling of the switched supply, 14 x 7.35 pF
+xrdamp_supply supply supply_decouple gnd rsil w=20u l=7.29u m=1 b=0
+xcdec_supply supply_decouple gnd cap_cmim w=70u l=70u m=14
+
 * cells and bias
-xcore tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc gnd en hs core
+xcore tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc supply gnd en hs core
 
 * estimated wiring
 xwires tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 va vb vbias gnd wire_loads

@@ -7,25 +7,25 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
                      │        │        │        │
                    cell1    cell2    cell3    cell4         each cell: Q1, Q2, Q3 stacked,
                      │        │        │        │           bases of Q2 and Q3 from va and vb
-  vcc ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── Lc/2 ──┬── line ── choke ── 4.5 ohm ── vcc
-                                                               └── C_out ── out (50 ohm EAM)
+  supply ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── Lc/2 ──┬── line ── choke ── 4.5 ohm ── supply
+                                                                  └── C_out ── out (50 ohm EAM)
 
-  en, hs ── bias_gen ── vbias, iref          line, iref ── stack_bias ── va, vb
-  vcc ── 3 ohm ── 200 pF ── gnd
+  en, hs ── bias_gen ── vbias            vcc, en, vbias, line ── stack_bias ── supply, va, vb
+  vcc ── 3 ohm ── 200 pF ── gnd          supply ── 3 ohm ── 100 pF ── gnd
 ```
 
 | Block | Form | Ports | What it does |
 |---|---|---|---|
 | `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 8) stacked, 18.4 ohm rsil degeneration, 100 ohm rppd base feeds with 120 fF and 18 fF MIM on the upper bases |
-| `stack_bias` | xschem leaf | `vcc line gnd iref va vb` | a ladder hung from the collector line that holds the upper bases at their shares of the stack, cut at the top and in the middle in power-down, with a keep-alive ladder from vcc |
-| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a Vbe/R reference started by `en`, a diode-connected replica of Q1 and a follower that drives `vbias`, and `iref` for the ladder's switches |
-| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the terminations, the choke and feed resistor, the DC blocks, the damped decoupling, the four cells and both bias blocks |
+| `stack_bias` | xschem leaf | `vcc supply line gnd en vbias va vb` | two stacked HV PMOS (6.6 mm each) that switch vcc onto `supply`, closed by `vbias` once the stack current flows and opened at once by `en`'s fall; a ladder hung from the line, never cut, that holds the upper bases at their shares of the stack |
+| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a Vbe/R reference started by `en`, a diode-connected replica of Q1 and a follower that drives `vbias`; its `iref` output is unused since the third cut of `stack_bias` |
+| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the terminations, the choke and feed resistor fed from the switched `supply`, the DC blocks, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
 
 The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's. Estimated wiring capacitance sits in `spice/wire_loads.spice` until the core is drawn. The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), from one `signoff run signoff/wadstack.toml` of this commit's circuits; two figures in a cell are for hs = 1 and hs = 0. The own rows come from the second review of the plan and are not met yet (see `signoff/pending`).
+All figures are from the schematic (no layout is extracted yet), from one `signoff run signoff/wadstack.toml` of the circuits before the third cut of `stack_bias` (the switched supply); two figures in a cell are for hs = 1 and hs = 0. The own rows come from the second review of the plan and are not met yet (see `signoff/pending`). The third cut has not had a whole sign-off run yet: its figures, from single benches at each corner, are in the note "stack_bias: stack devices pass 1.6 V at wake-up and shut-down", section Figures.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|

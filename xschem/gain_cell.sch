@@ -32,27 +32,27 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=e1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=gnd}
 T {equal to Q3, input tap of the line} 60 360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=Re w=10e-6 l=25e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Re w=40e-6 l=2.255e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l13 lab=e1}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l14 lab=gnd}
-T {18.5 ohm: I*Re 0.26 V, gm_eff 40 mS} 230 390 0 0 0.2 0.2 {}
+T {16.4 ohm of rppd: near flat over heat and corner, where rsil rises 34 %} 230 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R3 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l15 lab=vb}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l16 lab=b3}
 T {100 ohm: small drop of base current} -420 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C3 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C3 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l17 lab=b3}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l18 lab=gnd}
-T {18 fF: equal shares at 10 GHz with Ccb of Q3} -90 40 0 0 0.2 0.2 {}
+T {12 fF: equal shares at 10 GHz with Ccb of Q3 and the drawn base wiring} -90 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=R2 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l19 lab=va}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l20 lab=b2}
 T {100 ohm: small drop of base current} -420 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 170 0 0 {name=l21 lab=b2}
 C {devices/lab_pin.sym} -100 230 0 0 {name=l22 lab=gnd}
-T {120 fF: Q1 collector near 20 ohm at 10 GHz} -90 240 0 0 0.2 0.2 {}
+T {85 fF: equal 10 GHz shares with the 16.4 ohm Re and the drawn wiring} -90 240 0 0 0.2 0.2 {}

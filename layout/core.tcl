@@ -263,7 +263,7 @@ proc mos {kind w l fingers source drain gate {body ""}} {
 proc resistor {kind w l segments bottom top {spacing 2.0}} {
     set cell [format "%s_w%s_l%s_s%d" $kind [string map {. p} [format %g $w]] [string map {. p} [format %g $l]] $segments]
     set x [advance 1.0 1.0]
-    set length [expr {round($l / $segments / 0.005) * 0.005}]
+    set length [expr {round(double($l) / $segments / 0.005) * 0.005}]
     set contact [expr {$kind eq "rsil" ? 0.2 : 0.28}]
     place $cell $x 0
     set centre [expr {$x + $w / 2.0}]
@@ -391,53 +391,221 @@ proc block_pins {heights ports right} {
     }
 }
 
-# stack_bias: the ladder from the line, its cut switches and their drives
-set stack_bias_ports {gnd vcc line iref va vb}
+# Supply switch of stack_bias
+#
+# Each switch device is an array of 66 PMOS of ten 10 um fingers, in six rows of eleven on one
+# n-well, with an n-well tie under each row. In every row the sources rise on Metal2 to a
+# Metal3 band over the lower half of the fingers, the drains to a band over the upper half;
+# the source bands end on a Metal4 and Metal5 bus on the left, the drain bands on one on the
+# right. The gate bars join on a Metal2 column left of the devices.
+
+set switch_columns 11
+set switch_rows 6
+set switch_pitch 9.6
+set switch_row_pitch 16.0
+set switch_bus 8.0
+
+proc switch_array {x_left y0 source drain} {
+    global switch_columns switch_rows switch_pitch switch_row_pitch switch_bus
+    set x0 [expr {$x_left + $switch_bus + 3.5}]
+    set x_end [expr {$x0 + ($switch_columns - 1) * $switch_pitch + 8.6}]
+    set x_bus [expr {$x_end + 2.5}]
+    set gate_right [expr {$x_end - 8.6 + 0.34 + 9 * 0.83 + 0.45}]
+    for {set row 0} {$row < $switch_rows} {incr row} {
+        set y [expr {$y0 + $row * $switch_row_pitch}]
+        for {set column 0} {$column < $switch_columns} {incr column} {
+            set x [expr {$x0 + $column * $switch_pitch}]
+            place pmos_w100_l0p45_ng10 $x $y
+            for {set k 0} {$k <= 10} {incr k} {
+                set strip [expr {$x + 0.15 + $k * 0.83}]
+                set left [expr {$strip - 0.15}]
+                set right [expr {$strip + 0.15}]
+                if {$k % 2 == 0} {
+                    # source, also down to the row's well tie
+                    rect via1 $left [expr {$y + 0.3}] $right [expr {$y + 4.3}]
+                    rect metal2 $left [expr {$y - 4.3}] $right [expr {$y + 4.3}]
+                    rect via1 $left [expr {$y - 4.2}] $right [expr {$y - 3.8}]
+                    rect via2 $left [expr {$y + 0.5}] $right [expr {$y + 4.1}]
+                } else {
+                    rect via1 $left [expr {$y + 5.7}] $right [expr {$y + 9.7}]
+                    rect via2 $left [expr {$y + 5.9}] $right [expr {$y + 9.5}]
+                }
+            }
+            for {set k 0} {$k < 10} {incr k} {
+                set finger [expr {$x + 0.34 + $k * 0.83}]
+                rect poly $finger [expr {$y - 1.6}] [expr {$finger + 0.45}] [expr {$y - 0.1}]
+            }
+            rect pc [expr {$x + 0.34}] [expr {$y - 2.05}] [expr {$x + 0.34 + 9 * 0.83 + 0.45}] [expr {$y - 1.65}]
+        }
+        # gate bar across the row, to the gate column
+        rect poly [expr {$x0 + 0.24}] [expr {$y - 2.2}] [expr {$gate_right + 0.1}] [expr {$y - 1.5}]
+        rect metal1 [expr {$x0 - 1.8}] [expr {$y - 2.2}] [expr {$gate_right + 0.1}] [expr {$y - 1.5}]
+        via1_at [expr {$x0 - 1.65}] [expr {$y - 1.85}] 0.15 0.2
+        place ntap_w105p6_l1 [expr {$x0 - 0.5}] [expr {$y - 4.5}]
+        rect metal3 [expr {$x_left + 0.5}] [expr {$y + 0.3}] $x_end [expr {$y + 4.3}]
+        rect metal3 $x0 [expr {$y + 5.7}] [expr {$x_bus + $switch_bus - 0.5}] [expr {$y + 9.7}]
+        rect via3 [expr {$x_left + 1.0}] [expr {$y + 0.6}] [expr {$x_left + $switch_bus - 1.0}] [expr {$y + 4.0}]
+        rect via3 [expr {$x_bus + 1.0}] [expr {$y + 6.0}] [expr {$x_bus + $switch_bus - 1.0}] [expr {$y + 9.4}]
+    }
+    set y_top [expr {$y0 + ($switch_rows - 1) * $switch_row_pitch + 10.0}]
+    rect nwell [expr {$x0 - 1.2}] [expr {$y0 - 5.0}] [expr {$x_end + 1.0}] [expr {$y_top + 0.62}]
+    rect metal2 [expr {$x0 - 1.8}] [expr {$y0 - 2.2}] [expr {$x0 - 1.5}] [expr {$y_top - 10.0 - 1.5}]
+    return [list [expr {$x0 - 1.65}] $x_bus $y_top]
+}
+
+# Metal4 and Metal5 bus of one side of the switch; the outer buses rise to TopMetal2 as well.
+proc switch_bus {x y1 y2 top} {
+    global switch_bus
+    set x2 [expr {$x + $switch_bus}]
+    rect metal4 $x $y1 $x2 $y2
+    rect metal5 $x $y1 $x2 $y2
+    rect via4 [expr {$x + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    if {$top} {
+        stack 5 7 [expr {$x + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$y2 - 1.0}]
+    }
+}
+
+# MIM array: bottom plates joined on Metal5 straps, top plates on TopMetal1 straps
+set mim_pitch 73.0
+proc mim_array {columns rows x0 y0} {
+    global mim_pitch
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$x0 + 0.6 + $column * $mim_pitch}]
+            set y [expr {$y0 + 0.6 + $row * $mim_pitch}]
+            place cmim_w70 $x $y
+            if {$column < $columns - 1} {
+                rect metal5 [expr {$x + 70.0}] [expr {$y + 5.0}] [expr {$x + $mim_pitch}] [expr {$y + 25.0}]
+                rect metal6 [expr {$x + 69.0}] [expr {$y + 45.0}] [expr {$x + $mim_pitch + 1.0}] [expr {$y + 65.0}]
+            }
+            if {$row < $rows - 1} {
+                rect metal5 [expr {$x + 5.0}] [expr {$y + 70.0}] [expr {$x + 25.0}] [expr {$y + $mim_pitch}]
+                rect metal6 [expr {$x + 45.0}] [expr {$y + 69.0}] [expr {$x + 65.0}] [expr {$y + $mim_pitch + 1.0}]
+            }
+        }
+    }
+}
+
+# A column kept free at the row's end, from which a net leaves the channel
+proc reserve {net y} {
+    set x [advance 1.0 0.0]
+    rise $net $x $y
+    reach [expr {$x + 0.3}]
+    return $x
+}
+
+# stack_bias: the supply switch and its drive, the ladder from the line
+set stack_bias_ports {gnd vcc supply line en vbias va vb}
 proc draw_stack_bias_body {} {
-    global cursor stack_bias_ports stack_bias_tracks stack_bias_right channel_right
+    global cursor stack_bias_ports stack_bias_tracks stack_bias_right channel_right channel_top
+    global switch_bus stack_bias_pins
     load stack_bias_body -quiet
     set cursor 0.0
     substrate_tie
-    # iref mirror: the input in the middle, an output on each side, dummies at the ends
-    mos nmos 2 1 1 gnd gnd gnd
-    mos nmos 2 1 1 gnd top_drive iref
-    mos nmos 2 1 1 gnd iref iref
-    mos nmos 2 1 1 gnd middle_gate iref
-    mos nmos 2 1 1 gnd gnd gnd
+    # enable pull-down, in series with the current-gated one
+    resistor rppd 0.5 38.5 1 en enable_gate
+    resistor rhigh 0.5 67.6 3 enable_gate gnd
+    mos nmos 50 0.45 5 gnd drive enable_gate
     substrate_tie
-    resistor rhigh 0.5 338 13 iref va
-    # top cut
-    resistor rppd 2 0.81 1 line top_source
-    mos pmos 100 0.45 10 top_source vb top_gate top_source
-    resistor rhigh 0.5 13.4 1 top_source top_gate
-    mos pmos 2 0.45 1 top_gate top_drive top_drive top_gate
-    resistor rhigh 0.5 676 13 top_drive vb
-    # middle cut and level shift
-    mos pmos 100 0.45 10 vb middle_drain middle_gate vb
-    resistor rhigh 0.5 13.4 1 vb middle_gate
-    resistor rppd 2 1.057 1 middle_drain shift_top
+    # Mcurrent in five parts, each beside a substrate tie (LU.b)
+    for {set part 0} {$part < 5} {incr part} {
+        mos nmos 200 0.45 20 drive level vbias
+        substrate_tie
+    }
+    npn switch_gate switch_gate level
+    resistor rhigh 0.5 338 13 level gnd
+    resistor rhigh 0.5 10.1 1 vcc switch_gate
+    # switch gate pull-up and its kick, in one well on vcc with ties between the parts
+    resistor rppd 1 19 1 vcc kick
+    mim 44.7 en kick
+    well_start
+    well_tie vcc
+    mos pmos 40 0.45 4 kick vcc vcc
+    # Mgate_up in four parts, two between each pair of ties
+    for {set part 0} {$part < 4} {incr part} {
+        if {$part % 2 == 0} {well_tie vcc}
+        mos pmos 100 0.45 10 vcc switch_gate kick
+    }
+    well_end vcc 10.0
+    # cascode gate divider and the supply's hold
+    resistor rhigh 0.5 743 15 vcc cascode_gate
+    resistor rhigh 0.5 270 5 cascode_gate gnd
+    resistor rhigh 0.5 676 13 vcc supply
+    # ladder
+    resistor rppd 2 1.423 1 line vb
+    resistor rppd 2 1.208 1 vb shift_top
     resistor rppd 4 0.686 1 shift_top shift_anode
     npn shift_anode shift_anode va
     mim 57.7 shift_top va
-    # bottom
     resistor rppd 4 0.639 1 va bottom_tap
-    mim 57.7 bottom_tap gnd
-    resistor rppd 2 3.595 1 bottom_tap bottom_diode
+    mim 36.5 bottom_tap gnd
+    resistor rppd 2 2.654 1 bottom_tap bottom_diode
     npn bottom_diode bottom_diode diode_middle
     npn diode_middle diode_middle gnd
-    # keep-alive
-    resistor rhigh 0.5 101.4 3 vcc vb
-    resistor rhigh 0.5 120 3 vb va
     substrate_tie
+    # columns to the switch, whose joints run under it at these heights
+    set jogs {vcc 5.5 switch_gate 4.3 cascode_gate 3.1 supply 1.9}
+    foreach {net y} $jogs {
+        set column($net) [reserve $net $y]
+    }
     set stack_bias_tracks [channel $stack_bias_ports]
     set stack_bias_right $channel_right
+
+    # switch: upper device, the shared middle bus, lower device
+    set y_switch 12.0
+    set x_upper [expr {$channel_right + 3.0}]
+    lassign [switch_array $x_upper $y_switch vcc middle] upper_gate x_middle y_top
+    lassign [switch_array $x_middle $y_switch middle supply] lower_gate x_supply y_top
+    set y_bus [expr {$y_switch - 7.5}]
+    switch_bus $x_upper 0.8 $y_top 1
+    switch_bus $x_middle $y_bus $y_top 0
+    switch_bus $x_supply 0.8 $y_top 1
+    # joints from the reserved columns
+    foreach {net y} $jogs {
+        set x $column($net)
+        switch $net {
+            vcc {set target [expr {$x_upper + $switch_bus / 2}]}
+            switch_gate {set target $upper_gate}
+            cascode_gate {set target $lower_gate}
+            supply {set target [expr {$x_supply + $switch_bus / 2}]}
+        }
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$target + 0.3}] [expr {$y + 0.25}]
+        if {$net eq "vcc" || $net eq "supply"} {
+            rect via3 [expr {$target - 2.0}] [expr {$y - 0.2}] [expr {$target + 2.0}] [expr {$y + 0.2}]
+        } else {
+            rect metal2 [expr {$target - 0.15}] [expr {$y - 0.25}] [expr {$target + 0.15}] [expr {$y_switch - 2.0}]
+            rect via2 [expr {$target - 0.15}] [expr {$y - 0.2}] [expr {$target + 0.15}] [expr {$y + 0.2}]
+        }
+    }
+
+    # Ccascode above the channel and the switch
+    set y_mim [expr {ceil(max($channel_top, $y_top) + 8.0)}]
+    mim_array 9 3 0.0 $y_mim
+    # gnd up from its track to the bottom plates
+    set y_gnd [track $stack_bias_tracks gnd]
+    rect via3 9.5 [expr {$y_gnd - 0.2}] 10.5 [expr {$y_gnd + 0.2}]
+    rect metal4 9.3 [expr {$y_gnd - 0.25}] 10.7 [expr {$y_mim - 1.0}]
+    rect metal5 9.0 [expr {$y_mim - 3.0}] 11.0 [expr {$y_mim + 1.0}]
+    rect via4 9.3 [expr {$y_mim - 2.7}] 10.7 [expr {$y_mim - 1.3}]
+    # cascode_gate on from its column to the top plates
+    set x $column(cascode_gate)
+    rect metal2 [expr {$x - 0.15}] [track $stack_bias_tracks cascode_gate] [expr {$x + 0.15}] [expr {$y_mim - 4.0}]
+    stack 2 6 [expr {$x - 1.0}] [expr {$y_mim - 6.0}] [expr {$x + 1.0}] [expr {$y_mim - 4.0}]
+    rect metal6 [expr {$x - 1.5}] [expr {$y_mim - 6.5}] [expr {$x + 1.5}] [expr {$y_mim + 5.0}]
+    set stack_bias_pins [list vcc [list $x_upper 0.8 [expr {$x_upper + $switch_bus}] $y_top] \
+        supply [list $x_supply 0.8 [expr {$x_supply + $switch_bus}] $y_top]]
 }
 
 proc draw_stack_bias {} {
-    global stack_bias_ports stack_bias_tracks stack_bias_right
+    global stack_bias_ports stack_bias_tracks stack_bias_right stack_bias_pins
     load stack_bias -quiet
     place stack_bias_body 0 0
-    block_pins $stack_bias_tracks $stack_bias_ports $stack_bias_right
+    block_pins $stack_bias_tracks {gnd line en vbias va vb} $stack_bias_right
+    foreach {net box} $stack_bias_pins {
+        lassign $box x1 y1 x2 y2
+        pin $net metal7 [expr {$x1 + 0.5}] [expr {$y2 - 6.0}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    }
 }
 
 # bias_gen: enable and range pins, reference, mirrors, replica of Q1 and the vbias follower
@@ -554,7 +722,7 @@ array set tree {va,x -8.7 va,pair 30.0 va,half 38.0 va,trunk 46.0 va,end 360.0
 # Q1 stands level with the cells' Q1, stack_bias above it. Their shared nets and the cells'
 # gnd bus meet on Metal4 lines in the gap.
 set bias_x 372.0
-array set riser {gnd 364.0 iref 366.0 vcc 368.0}
+array set riser {vbias 362.0 gnd 364.0 en 366.0 vcc 368.0}
 
 proc bus {x1 y1 x2 y2} {
     global bus_width
@@ -619,7 +787,7 @@ proc track {tracks net} {
 
 proc draw_core {} {
     global cell_pitch cell_top cell_bottom core_top tree bias_x riser
-    global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right bias_gen_top
+    global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right bias_gen_top stack_bias_pins
     load core -quiet
     draw_cell_array
     # stack_bias's lowest shapes reach 3.4 um under its row
@@ -628,8 +796,8 @@ proc draw_core {} {
     place stack_bias_body $bias_x $stack_bias_y xstack
     set block_left [expr {$bias_x - 1.0}]
 
-    # gnd, iref and vcc: each block's track left to its riser
-    foreach net {gnd iref vcc} {
+    # gnd, vcc, en and vbias: each block's track left to its riser
+    foreach net {gnd vcc en vbias} {
         set x $riser($net)
         set y_low [track $bias_gen_tracks $net]
         set y_high [expr {$stack_bias_y + [track $stack_bias_tracks $net]}]
@@ -665,9 +833,14 @@ proc draw_core {} {
         set x $tree($net,end)
         pin $net metal4 [expr {$x - 4.0}] [expr {$y - 0.7}] [expr {$x - 2.0}] [expr {$y + 0.7}]
     }
-    set x $riser(vcc)
-    set y [track $bias_gen_tracks vcc]
-    pin vcc metal4 [expr {$x - 0.7}] [expr {$y + 1.0}] [expr {$x + 0.7}] [expr {$y + 3.0}]
+    # vcc and supply on TopMetal2 over the switch's outer buses, which carry its current
+    foreach {net box} $stack_bias_pins {
+        lassign $box x1 y1 x2 y2
+        set x1 [expr {$bias_x + $x1 + 0.5}]
+        set x2 [expr {$bias_x + $x2 - 0.5}]
+        set y2 [expr {$stack_bias_y + $y2 - 0.5}]
+        pin $net metal7 $x1 [expr {$y2 - 5.5}] $x2 $y2
+    }
     set right [expr {$bias_x + $stack_bias_right}]
     set y [expr {$stack_bias_y + [track $stack_bias_tracks line]}]
     pin line metal3 [expr {$right - 1.0}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]

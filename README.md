@@ -59,20 +59,22 @@ The core (four gain cells and both bias blocks, the ports of `.subckt core`) is 
 
 ![core](doc/core_layout.png)
 
-In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation, with the sink of three replica currents beside it. The eight-emitter side of its reference pair is drawn as two halves of four emitters on either side of the unit device, so that both sides share one centroid. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends, and the `iref` mirror of `stack_bias` has its input between its two outputs. `signoff/core.toml` checks each drawn block and the core, and holds the core to one row of its own.
+In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation, with the sink of three replica currents beside it. The eight-emitter side of its reference pair is drawn as two halves of four emitters on either side of the unit device, so that both sides share one centroid. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends. In `stack_bias` the supply switch stands beside the row: each of its two PMOS is an array of 66 devices in six rows of eleven, the lower one in its own n-well, with the sources and drains of each row on Metal3 bands that end on Metal4 and Metal5 buses 8 um wide. The outer buses rise to TopMetal2, where the core has its `vcc` and `supply` ports, so the switch's current does not pass through the block's tracks. `Ccascode`, 27 MIM of 70 by 70 um, lies over the row and the switch. `signoff/core.toml` checks each drawn block and the core, and holds the core to one row of its own.
 
 | Cell | Area | DRC errors | LVS | Wiring capacitance (Magic, to all nets) |
 |---|---|---|---|---|
-| `gain_cell` | 2,726 um² | 0 | match | 83 fF in all; `in` 8.8 fF, `out` 11.7 fF |
-| `stack_bias` | 25,580 um² | 0 | match | 638 fF in all |
-| `bias_gen` | 92,645 um² | 0 | match | 2,169 fF in all |
-| `core` | 269,656 um² | 0 | match | 3,290 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
+| `gain_cell` | 2,768 um² | MIM.gR only (see below) | match | 83 fF in all; `in` 8.8 fF, `out` 11.7 fF |
+| `stack_bias` | 248,978 um² | MIM.gR only | match | 4,415 fF in all; `supply` 811 fF |
+| `bias_gen` | 77,144 um² | MIM.gR only | match | 2,169 fF in all |
+| `core` | 541,913 um² | MIM.gR only | match | 6,673 fF in all; each `tap_in` 8.8 fF, each `tap_out` 15.1 to 15.4 fF |
+
+The sign-off DRC places the four checked cells in one layout and adds up their MIM for the chip's recommended total (MIM.gR, 174,800 um²), so it counts 313,048 um². The core alone holds 156,620 um², most of it in `Ccascode`, which leaves about 18,000 um² of MIM for the rest of the chip. Every other rule passes in every cell.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
 | `cell_current` | each cell's current at the core's own bias, hs = 1, extracted core | 12 to 16 | 14.73 | 12.94 | 12.28 | 16.09 | mA |
 
-The figures are from one `signoff run signoff/core.toml` of this commit and from `signoff extract signoff/core.toml` for the capacitances. The fast_hot current is above its ceiling on the schematic too: the `core_current` deck, run by hand on the schematic netlist, gives 16.09 mA there and 14.73 mA at tt (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
+The areas, DRC and LVS results are from `signoff run signoff/core.toml --only drc,lvs` of the switched-supply layout, and the capacitances from `signoff extract signoff/core.toml`, summed over the extracted netlists. The cell currents below are from the whole run before the switched supply was drawn, and have not been rerun on it. The fast_hot current is above its ceiling on the schematic too: the `core_current` deck, run by hand on the schematic netlist, gives 16.09 mA there and 14.73 mA at tt (see `signoff/pending`). The driver's benches still simulate the core's schematic with the estimated wire loads.
 
 ## Running it
 

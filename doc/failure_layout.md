@@ -21,3 +21,10 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 | LU.a (26) in bias_gen | The mirror PMOS share one n-well over about 120 um with a single tie at its end, and the rule wants a tie within 20 um of every PMOS. | Well ties among the mirror units, placed symmetrically about the reference, and at both ends. |
 | LU.b in bias_gen | The logic NMOS stood 59 um from the nearest substrate tie. | Substrate ties beside the reference NMOS and the logic NMOS. |
 | Cell current of the extracted core 1.7 % above the schematic's, 14.98 against 14.73 mA at tt and 16.48 against 16.09 mA at fast_hot (`core_current`, and the same deck on the schematic netlist) | The replica's and the sink's rsil were drawn in five segments of 19 um. Each segment adds the contact resistance of its two ends, about 5 % more on each resistor, and a larger replica resistor raises `vbias`. Split into the same five segments, the schematic gave the extracted current within 1 uA at tt and fast_hot. | Each rsil in one segment of 95 um. The extracted core then gives the schematic's current at every corner, and the channel of `bias_gen` stands 23 um higher. |
+
+## Switched-supply stack_bias
+
+| Seen | Cause | Fix |
+|---|---|---|
+| M1.d and V1.c at the top contact of `Rcascode_top`; LVS: `cascode_gate` split, one end of the 743 um rhigh on a net of its own | The script's segment length was `round($l / $segments / 0.005)` on whole numbers, and Tcl divides integers to an integer: 743 / 15 gave 49 um, not 49.535 um, so the top contact's Via1 sat 0.5 um under the segment's end. Earlier lengths (338 / 13, 676 / 13, 147 / 3) divide evenly and hid it. | The length is taken as a double before the division. |
+| MIM.gR (recommended total MIM area of 174,800 um²) in every checked cell, at a total of 313,048 um² | The sign-off DRC places the four checked cells side by side in one layout and adds up their MIM, so the core's MIM is counted twice over with its blocks. The core alone holds 156,620 um², 132,300 um² of it in `Ccascode` (27 of 70 by 70 um). | Not fixed. The core's own total is under the rule, but it leaves about 18,000 um² of MIM for the rest of the chip. |

@@ -343,7 +343,7 @@ proc substrate_tie {} {
 
 # Tracks 1.5 um over the highest terminal, ports first, then the other nets from left to
 # right; the ports run across the whole block. Returns the track heights, as a list of net and y.
-proc channel {ports} {
+proc channel {ports {followers {}}} {
     global rises cursor channel_right channel_top
     set right [expr {$cursor + 2.0}]
     set channel_right $right
@@ -356,6 +356,11 @@ proc channel {ports} {
         lassign $entry net x y_start
         if {[lsearch $nets $net] < 0} {lappend nets $net}
         set y0 [expr {max($y0, $y_start + 1.5)}]
+    }
+    # a follower net takes the track next to its leader, which swings with it
+    foreach {leader follower} $followers {
+        set nets [lsearch -all -inline -not -exact $nets $follower]
+        set nets [linsert $nets [expr {[lsearch -exact $nets $leader] + 1}] $follower]
     }
     set heights {}
     set index 0
@@ -692,7 +697,8 @@ proc draw_bias_gen_body {} {
     resistor rhigh 0.5 338 13 rail gnd
     mim 52 rail gnd
     substrate_tie
-    set bias_gen_tracks [channel $bias_gen_ports]
+    # enable_gate next to en: beside range_low its edge kicked that node 0.24 V above the rail
+    set bias_gen_tracks [channel $bias_gen_ports {en enable_gate}]
     set bias_gen_right $channel_right
     set bias_gen_top $channel_top
 }

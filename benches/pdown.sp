@@ -2,15 +2,17 @@ wadstack power-down current after enable falls
 .include spice/wadstack.spice
 .include build/stress.save
 .param hs=1
-.option method=gear reltol=1e-4
+* The driver is enabled from the start, with 1 Tohm shunts: with the switched supply off, or
+* without the shunts, the operating point gives NaN in the npn13G2 self-heating at tt, hs = 0.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
 lsupply supply supply_r 0.5n
 rsupply supply_r vcc 0.2
 
-* en rises at 1 ns and falls at 60 ns, once the driver has settled
-ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic} 60n {vlogic} 60.2n 0)
+* en is high from the start and falls at 60 ns, once the driver has settled
+ven en_source 0 pwl(0 {vlogic} 60n {vlogic} 60.2n 0)
 ren en_source en 50
 vhs hs_source 0 {hs*vlogic}
 rhs hs_source hs 50

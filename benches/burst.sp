@@ -4,8 +4,8 @@ wadstack 50 Gb/s PRBS7 burst from power-down to power-down
 .include build/prbs7.spice
 .param hs=1 data_amplitude=0.53
 * With reltol 1e-4 ngspice stops with "timestep too small" in bias_gen's npn devices about 4 ns
-* after en rises, and the power-down operating point needs the 1 Tohm shunts to converge.
-.option method=gear reltol=1e-3 rshunt=1e12
+* after en rises, and the power-down operating point needs the 10 Gohm shunts to converge.
+.option method=gear reltol=1e-3 rshunt=1e10
 
 * supply through the bench feed
 vsupply supply 0 {vdd}

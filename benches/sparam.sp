@@ -7,8 +7,11 @@ vsupply supply 0 {vdd}
 lsupply supply supply_r 0.5n
 rsupply supply_r vcc 0.2
 
-* logic pins; en wakes the driver at 1 ns, and is then held high for the operating point
-ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic})
+* logic pins; en is high from the start and held high for the operating point
+* The 1 Tohm shunts and en high at the start let the first operating point converge with the
+* switched supply: without them the npn13G2 self-heating gives NaN at tt, hs = 1.
+.option rshunt=1e12
+ven en_source 0 pwl(0 {vlogic} 1n {vlogic})
 ren en_source en 50
 vhs hs_source 0 {hs*vlogic}
 rhs hs_source hs 50

@@ -1,17 +1,17 @@
 wadstack 1 GHz tone, swing, distortion and stress
 .include spice/wadstack.spice
 .include build/stress.save
-.option method=gear reltol=1e-4
+* The 1 Tohm shunts and en high at the start let the operating point converge with the
+* switched supply: without them the npn13G2 self-heating gives NaN at tt.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
 lsupply supply supply_r 0.5n
 rsupply supply_r vcc 0.2
 
-* logic pins; every run wakes the driver at 1 ns and applies the tone at 25 ns
-* Each run starts from power-down, because the enabled operating point of the
-* self-heating npn13G2 models fails in gmin and source stepping.
-ven en_source 0 pwl(0 0 1n 0 1.2n {vlogic})
+* logic pins; en is high from the start, and every run applies the tone at 25 ns
+ven en_source 0 pwl(0 {vlogic} 1n {vlogic})
 ren en_source en 50
 vhs hs_source 0 dc {vlogic}
 rhs hs_source hs 50

@@ -2,7 +2,8 @@ wadstack wake-up with a 5 GHz tone, then a range change
 .include spice/wadstack.spice
 .include build/stress.save
 .param hs=1 amplitude={0.28*(1 + hs)}
-.option method=gear reltol=1e-4
+* The 1 Tohm shunts let the power-down operating point converge with the switched supply.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supply through the bench feed
 vsupply supply 0 {vdd}

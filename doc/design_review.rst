@@ -131,7 +131,7 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 2
      - In ``wakeup`` at slow_hot Q3 of the output cell sat at 2.0 to 2.37 V for about 8 ns with 1 to 10 mA flowing, because only the keep-alive supplied the base currents before the ladder closed.
      - serious
-     - STACK_FIX_2
+     - This was the third recorded attempt on these rows. ``stack_bias`` now switches the collector supply with two stacked HV PMOS and hangs its ladder from the line without cuts, after a review of that plan (next table), so in power-down the line, the bases and the emitters rest near 0. ``pdown_vce`` is met. The wake-up peak (Q1 or Q3 of the output cell, 1.6 to 1.7 V) and the burst's steady peaks (Q3 of the output cell when the PRBS7 runs cut the cell off, 1.8 to 2.2 V) still pass 1.6 V; both rows stand in the pending list with their figures, and the note on ``stack_bias`` gives the cause and the next step.
      - Rows ``wakeup_vce``, ``pdown_vce`` and ``burst_vce``.
    * - 3
      - ``burst`` stopped at slow_hot with "timestep too small" in Q1 of the first cell during the wake-up.
@@ -141,7 +141,7 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 4
      - The peak Vce at 2.0 Vpp was 1.584 to 1.594 V against 1.6 V, with Q2 of the last cell the worst device, and Q3 rested at 1.53 V in power-down at slow_hot.
      - serious
-     - STACK_FIX_4
+     - The ladder was set again for the switched supply, and the gain cell now has a 16.4 ohm rppd Re and 85 fF on Q2's base. On the extracted core the peak at 2.0 Vpp is 1.560 V at slow_hot (``signoff sim`` of ``thd``); the README gives every corner and the mismatch samples. The 1.55 V aim is not reached at every corner.
      - Row ``vce_peak`` at every corner and over mismatch; the gain cell's own row ``share_10g`` holds the three devices' 10 GHz shares within 10 % of a third.
    * - 5
      - Wake-up took 19.4 ns (hs = 1) and 20.0 ns (hs = 0) at slow_hot against 20 ns, about 4 ns of it before ``vbias`` moved.

@@ -64,6 +64,12 @@ The bursts at tt, slow_cold and fast_hot judged 499 bits each with no error, wit
 
 In the same fast_hot rerun of pdown (hs = 1) the switch gate stays between 0.73 V and vcc, the cascode gate between 1.04 and 1.23 V, and the switch's middle node between 1.19 and 3.95 V. The kick node, the gate of the pull-up PMOS, is thrown 2.1 V above vcc by `en`'s rise (6.1 V at 1.2 ns), because the 40 um clamp cannot take the 3 pF capacitor's charge within the 200 ps edge; the pull-up PMOS's drain is at vcc then, so no MOS sees more than 2.2 V from it. The node that sees most is the pull-down's drain, 3.48 V at 4.9 ns, when `vbias`'s rise couples into it through the 1000 um NMOS; over the fast_hot burst the largest MOS voltage is 3.57 V on that device, 30 mV under the limit.
 
+### On the extracted core
+
+The figures above are from the schematic with the earlier `bias_gen` and an rsil Re. With the PTAT reference, the 16.4 ohm rppd Re and the drawn core, `signoff sim signoff/wadstack.toml sparam thd wakeup startup burst noise gain_cell_block --corner slow_hot` gave a peak Vce at 2.0 Vpp of 1.560 V, `wakeup_vce` 1.548 and 1.669 V (hs = 0 and 1), `burst_vce` 1.829 V and a wake-up of 19.2 and 22.8 ns (hs = 1 and 0). The extracted wake-up is slower than the schematic's (11.6 and 14.2 ns in the same deck): at slow_hot in the low-power range the switch gate passes 2.0 V only 30 ns after `en` rises, because the `vbias`-gated pull-down then runs near its threshold. The same run gave 21 bit errors in the burst at slow_hot, whose window starts 20 ns after `en`, and THD of 5.35 % in the low-power range. A stronger pull-down, or one gated by a level above `vbias`, is the next step for all three.
+
+The extracted core also showed that the operating points of the benches can give NaN in the npn13G2 self-heating while the supply switch is open. The benches that need no power-down start (`sparam`, `noise`, `thd`, `pdown`) start enabled, and every bench carries shunts of 1 Tohm (10 Gohm in `burst`) from each node to ground.
+
 ### Cause of what still fails
 
 `pdown_vce` is met at every corner. The switch opens within about 2 ns of `en` falling, and the stack current, still flowing, takes `supply` and the line down: at fast_hot the line is at 2.5 V 3 ns after `en` falls, with 17 mA still in each cell, and at 1.1 V after 10 ns, when the cells carry about 1 mA (pdown bench, hs = 1, rerun to 400 ns with the nodes saved). The line then rests near 1 V with no current in the stacks.

@@ -126,7 +126,7 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 1
      - At slow_hot the cell current was 10.5 mA, S21 at 10 GHz 9.1 dB, the bandwidth 12.9 GHz, the peak Vce at 2.0 Vpp 1.645 V and THD in the low-power range 6.7 %.
      - serious
-     - Two causes. The Vbe over R reference fell hot and at the wcs resistor corner: ``bias_gen`` now has a PTAT reference and a replica resistor of rppd and rhigh, which hold the cell current within 12.3 to 16.1 mA over the four corners. The emitter resistor and the line terminations were rsil, which is a third high at slow_hot, so gm fell and S21 below a few GHz rose: they are rppd now, and Re is 16.4 ohm. On the extracted core S21 at 10 GHz is 10.5 dB and the bandwidth 47.7 GHz at slow_hot. The peak Vce is finding 4.
+     - Two causes. The Vbe over R reference fell hot and at the wcs resistor corner: ``bias_gen`` now has a PTAT reference and a replica resistor of rppd and rhigh, which hold the cell current within 12.4 to 16.7 mA over the four corners (``core_current`` on the extracted core). The emitter resistor and the line terminations were rsil, which is a third high at slow_hot, so gm fell and S21 below a few GHz rose: they are rppd now, and Re is 16.4 ohm. On the extracted core S21 at 10 GHz is 10.3 dB and the bandwidth 46.2 GHz at slow_hot, and THD in the low-power range 4.6 %. The peak Vce is finding 4.
      - Rows ``s21_10g``, ``bw_3db``, ``thd_lp`` and ``vce_peak`` at the new corner slow_hot; the core's own row ``cell_current``.
    * - 2
      - In ``wakeup`` at slow_hot Q3 of the output cell sat at 2.0 to 2.37 V for about 8 ns with 1 to 10 mA flowing, because only the keep-alive supplied the base currents before the ladder closed.
@@ -146,7 +146,7 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 5
      - Wake-up took 19.4 ns (hs = 1) and 20.0 ns (hs = 0) at slow_hot against 20 ns, about 4 ns of it before ``vbias`` moved.
      - moderate
-     - The new reference runs at 100 uA into a mirror input of 10 um, so the mirror gate moves 2.5 times faster, and the follower is twice as wide. ``bias_gen`` alone gave 14.8 and 12.6 ns at slow_hot.
+     - The new reference runs at 100 uA into a mirror input of 10 um, so the mirror gate moves 2.5 times faster, and the follower is twice as wide. ``bias_gen`` alone gave 14.8 and 12.6 ns at slow_hot on the schematic. On the extracted core with the switched supply the wake-up is 19.2 and 22.8 ns there, and 23 to 25 ns at slow_cold, because the switch closes late; the row stands in the pending list.
      - Row ``wakeup`` at every corner.
    * - 6
      - ``sparam`` and ``noise`` turned self-heating off for their operating point, so their devices sat 10 to 30 K below their junction temperature.

@@ -25,7 +25,7 @@ The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a
 
 ## Results
 
-Every figure below is from the extracted core (Magic's capacitance extraction, MOS fingers joined) of this commit, from single-bench runs at each corner: `signoff sim signoff/wadstack.toml sparam thd pdown startup gain_cell_block` (with the mismatch samples) and `signoff sim signoff/wadstack.toml burst thd wakeup --samples 0`. Two figures in a cell are for hs = 1 and hs = 0. "no figure" is a run whose operating point gave NaN in the npn13G2 self-heating (see `signoff/pending`). CI runs the same benches in one `signoff run`.
+Every figure below is from the extracted core (Magic's capacitance extraction, MOS fingers joined) of this commit, from single-bench runs at each corner: `signoff sim signoff/wadstack.toml sparam thd pdown startup gain_cell_block` (with the mismatch samples) and `signoff sim signoff/wadstack.toml burst thd wakeup --samples 0`. Two figures in a cell are for hs = 1 and hs = 0. "no figure" is a run whose operating point gave NaN in the npn13G2 self-heating (see `signoff/pending`). CI runs the same benches in one `signoff run`: `.ci/run` of commit 5fb0dbe on a clean clone took 22 minutes on 8 cores, with SIGNOFF OPEN from both configurations and the same open rows.
 
 | Row | Figure | Limit | tt | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|

@@ -27,4 +27,12 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 | Seen | Cause | Fix |
 |---|---|---|
 | M1.d and V1.c at the top contact of `Rcascode_top`; LVS: `cascode_gate` split, one end of the 743 um rhigh on a net of its own | The script's segment length was `round($l / $segments / 0.005)` on whole numbers, and Tcl divides integers to an integer: 743 / 15 gave 49 um, not 49.535 um, so the top contact's Via1 sat 0.5 um under the segment's end. Earlier lengths (338 / 13, 676 / 13, 147 / 3) divide evenly and hid it. | The length is taken as a double before the division. |
-| MIM.gR (recommended total MIM area of 174,800 um²) in every checked cell, at a total of 313,048 um² | The sign-off DRC places the four checked cells side by side in one layout and adds up their MIM, so the core's MIM is counted twice over with its blocks. The core alone holds 156,620 um², 132,300 um² of it in `Ccascode` (27 of 70 by 70 um). | Not fixed. The core's own total is under the rule, but it leaves about 18,000 um² of MIM for the rest of the chip. |
+| MIM.gR (recommended total MIM area of 174,800 um²) in every checked cell, at a total of 313,048 um² | The sign-off DRC places the four checked cells side by side in one layout and adds up their MIM, so the core's MIM is counted twice over with its blocks. The core alone holds 156,620 um², 132,300 um² of it in `Ccascode` (27 of 70 by 70 um). | `signoff/core.toml` lists only the gain cell and the core, so the core's MIM is counted once, under the rule. It still leaves about 18,000 um² of MIM for the rest of the chip, so `Ccascode` wants a smaller or denser capacitor. |
+
+## Extracted core in the driver's benches
+
+| Seen | Cause | Fix |
+|---|---|---|
+| `share_10g` at 6.3 % on the drawn gain cell against 2.5 % on the schematic at tt, and 12.1 % at fast_hot once Re was 16.4 ohm (`gain_cell_block`) | The drawn wiring adds about 8 fF at Q3's collector and some at its base, and a smaller Re lowers Q1's share of the 10 GHz swing. | C3 from 18 to 12 fF (2.8 um) and C2 from 120 to 85 fF (7.5 um), in the schematic and the layout. The spread is then 1.7 to 7.0 % over the four corners. |
+| `mos_peak` 3.62 V in `pdown` at tt: `range_low` of `bias_gen` kicked 0.24 V above the rail as `en` rose | In the routing channel the `enable_gate` track ran beside the `range_low` track, 12.2 fF of coupling into a node held only by 200 kohm. | `enable_gate` takes the track next to `en`, which swings with it; the coupling fell to 3.4 fF and the peak to 3.45 V. |
+| `thd` stopped by its 20 minute limit at slow_hot and fast_hot; `sparam` took 56 s against 13 s on the schematic | Magic lists every finger of every MOS as a device, 1,532 of them with the switched supply, and ngspice's Sparse solver slowed on the coupling capacitors. | `layout/merge_fingers.py` joins the fingers on the same nets into one device with m, and the benches use the KLU solver. `sparam` then took 15 s with the same figures. |

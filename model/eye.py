@@ -42,8 +42,7 @@ def inverting(hammerstein):
 
 def eye(hammerstein, amplitude, noise_frequency, onoise, periods=8):
     time, output = record(hammerstein, amplitude, periods, noise_frequency, onoise)
-    result = decide_bits(time, output, BIT_TIME, 0.0, time[-1], GUARD, inverting=inverting(hammerstein))
-    return result, time, output
+    return decide_bits(time, output, BIT_TIME, 0.0, time[-1], GUARD, inverting=inverting(hammerstein))
 
 
 def eye_height_pct(result):

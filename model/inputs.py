@@ -36,7 +36,9 @@ def on_grid(network, frequency, path):
         raise ModelInputError(
             f"{path}: covers {network.f[0]:.4g} to {network.f[-1]:.4g} Hz, "
             f"not {frequency.f[0]:.4g} to {frequency.f[-1]:.4g} Hz")
-    return network.interpolate(frequency)
+    # Touchstone rounds the end points, so a grid's ends may lie a hair outside
+    inside = np.clip(frequency.f, network.f[0], network.f[-1])
+    return network.interpolate(skrf.Frequency.from_f(inside, unit="hz"))
 
 
 def columns(path, names, least_rows=3):

@@ -42,7 +42,7 @@ def figures(model):
 
     level = compression.level_for_swing(model.hammerstein, TONE, TARGET_VPP)
     tone_probe = model.driver.probe(np.array([wakeup.TONE]))
-    result, _, _ = eye.eye(model.hammerstein, level, *model.onoise())
+    result = eye.eye(model.hammerstein, level, *model.onoise())
 
     return {
         "s21_10g_db": amplifier.s21_db(network, 10e9),

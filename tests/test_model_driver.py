@@ -10,7 +10,7 @@ import skrf
 
 from model import amplifier, predict
 from model.amplifier import CELLS
-from model.inputs import ModelInputError
+from model.inputs import ModelInputError, on_grid
 
 SPICE = Path(__file__).resolve().parents[1] / "spice" / "wadstack.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -161,6 +161,14 @@ def test_unequal_cells_give_their_mean_and_spread(tmp_path, netlist):
     figures = predict.predict(folder, "tt")
     assert figures["gm_cell_ms"] == pytest.approx(41.0, rel=1e-6)
     assert figures["gm_spread_pct"] == pytest.approx(100 * 3 / 41, rel=1e-6)
+
+
+def test_grid_ends_rounded_in_touchstone():
+    network = skrf.Network(frequency=skrf.Frequency.from_f([1e9, 109999999999.9987], unit="hz"),
+                           s=np.full((2, 1, 1), 0.5 + 0j))
+    assert on_grid(network, skrf.Frequency.from_f([110e9], unit="hz"), "end.s1p").s[0, 0, 0] == pytest.approx(0.5)
+    with pytest.raises(ModelInputError, match="end.s1p"):
+        on_grid(network, skrf.Frequency.from_f([111e9], unit="hz"), "end.s1p")
 
 
 def test_missing_temperature_fails(folder, netlist, monkeypatch):

@@ -162,7 +162,7 @@ def one_bit_echo(frequency, echo=0.25):
 def test_eye_of_a_one_bit_echo():
     hammerstein = compression.Hammerstein(FlatDriver(one_bit_echo), cubic_cells(0.0))
     silent = (np.array([50e6, 100e9]), np.zeros(2))
-    result, _, _ = eye.eye(hammerstein, 0.4, *silent, periods=2)
+    result = eye.eye(hammerstein, 0.4, *silent, periods=2)
     # inner levels 1 - a; the mean swing barely moves, as PRBS7 runs are balanced
     assert eye.eye_height_pct(result) == pytest.approx(100 * 0.75 / (1 - 0.25 / 126), abs=1.0)
 
@@ -173,7 +173,7 @@ def test_eye_of_either_polarity(sign):
                                           cubic_cells(0.0))
     assert eye.inverting(hammerstein) == (sign > 0)
     silent = (np.array([50e6, 100e9]), np.zeros(2))
-    result, _, _ = eye.eye(hammerstein, 0.4, *silent, periods=2)
+    result = eye.eye(hammerstein, 0.4, *silent, periods=2)
     assert eye.eye_height_pct(result) > 97
     assert result["swing_v"] == pytest.approx(1.6, rel=0.005)
 
@@ -181,9 +181,9 @@ def test_eye_of_either_polarity(sign):
 def test_noise_closes_the_eye():
     hammerstein = compression.Hammerstein(FlatDriver(), cubic_cells(0.0))
     frequency = np.array([50e6, 100e9])
-    quiet, _, _ = eye.eye(hammerstein, 0.4, frequency, np.zeros(2), periods=2)
+    quiet = eye.eye(hammerstein, 0.4, frequency, np.zeros(2), periods=2)
     density = 5e-8
-    noisy, _, _ = eye.eye(hammerstein, 0.4, frequency, np.full(2, density), periods=2)
+    noisy = eye.eye(hammerstein, 0.4, frequency, np.full(2, density), periods=2)
     # a few sigma off each rail over 254 bits
     sigma_pct = 100 * density * np.sqrt(100e9) / quiet["swing_v"]
     closing = eye.eye_height_pct(quiet) - eye.eye_height_pct(noisy)

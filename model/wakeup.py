@@ -7,8 +7,8 @@ from model.amplifier import CELLS
 from model.inputs import ModelInputError, columns
 
 TONE = 5e9
-# the record ends about 55 ns after en, so the settled level is its last 10 ns
-SETTLED_SPAN = 10e-9
+# settled level from 50 to 60 ns after en, as in the wakeup bench
+SETTLED_WINDOW = (50e-9, 60e-9)
 
 
 class WakeupRecord:
@@ -22,9 +22,9 @@ class WakeupRecord:
             self.enable_time = first_crossing(self.time, enable, enable[-1] / 2)
         except MeasureError as error:
             raise ModelInputError(f"{path}: en ({error})") from None
-        self.settled_end = self.time[-1] - self.enable_time - 1 / TONE
-        if self.settled_end < 2 * SETTLED_SPAN:
-            raise ModelInputError(f"{path}: ends {self.settled_end * 1e9:.3g} ns after en, too soon to settle")
+        if self.time[-1] - self.enable_time - 1 / TONE < SETTLED_WINDOW[1]:
+            raise ModelInputError(f"{path}: ends {(self.time[-1] - self.enable_time) * 1e9:.3g} ns after en, "
+                                  "before the settled window closes")
 
 
 def gain_envelope(probe, cells, currents):
@@ -40,6 +40,5 @@ def settle_ns(record, cells, probe):
     envelope = gain_envelope(probe, cells, record.currents)
     grid = np.arange(record.time[0], record.time[-1], 1 / (40 * TONE))
     tone = np.interp(grid, record.time, envelope) * np.sin(2 * np.pi * TONE * grid)
-    window = (record.settled_end - SETTLED_SPAN, record.settled_end)
-    settle, _ = settle_time(grid, tone, record.enable_time, TONE, settled_window=window)
+    settle, _ = settle_time(grid, tone, record.enable_time, TONE, settled_window=SETTLED_WINDOW)
     return settle * 1e9

@@ -1,7 +1,4 @@
 import re
-import sys
-import types
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -11,35 +8,9 @@ import skrf
 from model import amplifier, predict
 from model.amplifier import CELLS
 from model.inputs import ModelInputError, on_grid
+from model.netlist import instances
 
 SPICE = Path(__file__).resolve().parents[1] / "spice" / "wadstack.spice"
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    model: str
-    params: dict = field(default_factory=dict)
-
-
-def instances(path):
-    """Stand-in for the project's netlist reader: the x lines of a SPICE file."""
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        plain = [word for word in words if "=" not in word]
-        params = {}
-        for word in words:
-            if "=" in word:
-                key, text = word.split("=")
-                number, suffix = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumkg])?", text.lower()).groups()
-                params[key] = float(number) * SUFFIX.get(suffix, 1.0)
-        found.append(Instance(plain[0], plain[1:-1], plain[-1], params))
-    return found
 
 
 def lossless(items):
@@ -86,7 +57,7 @@ def synthetic_folder(folder, transconductance=(0.04,) * CELLS, coupling=0.0):
     np.savetxt(folder / "sweep.txt", np.array(table).T, comments="",
                header="offset_v i_cell1_a i_cell2_a i_cell3_a i_cell4_a")
 
-    time = np.linspace(0, 60e-9, 3001)
+    time = np.linspace(0, 70e-9, 3501)
     enable = 3.3 * np.clip((time - 5e-9) / 0.2e-9, 0, 1)
     current = 0.014 * np.where(time > 5e-9, 1 - np.exp(-(time - 5e-9) / 2e-9), 0)
     np.savetxt(folder / "wakeup.txt", np.array([time, enable] + [current] * CELLS + [1.1 + 0 * time]).T,
@@ -112,9 +83,6 @@ def folder(tmp_path):
 
 @pytest.fixture
 def netlist(monkeypatch):
-    module = types.ModuleType("model.netlist")
-    module.instances = instances
-    monkeypatch.setitem(sys.modules, "model.netlist", module)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
 

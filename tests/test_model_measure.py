@@ -115,11 +115,10 @@ def test_falling_cell_current_fails():
 
 class Record:
     def __init__(self, time_constant, enable_time=5e-9):
-        self.time = np.linspace(0, 60e-9, 6001)
+        self.time = np.linspace(0, 70e-9, 7001)
         ramp = np.where(self.time > enable_time, 1 - np.exp(-(self.time - enable_time) / time_constant), 0)
         self.currents = 0.014 * np.repeat(ramp[:, None], CELLS, axis=1)
         self.enable_time = enable_time
-        self.settled_end = self.time[-1] - enable_time - 1 / wakeup.TONE
 
 
 def exponential_cells():

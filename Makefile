@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(foreach cell,gain_cell stack_bias bias_gen core,build/layout/$(cell).gds)
 
-.PHONY: all netlists layout plot blocks test unit signoff crossings clean
+.PHONY: all netlists layout plot blocks test unit signoff crossings records curves safe-input clean
 
 all: netlists layout
 	@for bench in $(MAIN_BENCHES); do \
@@ -78,6 +78,28 @@ blocks: netlists
 # every figure of the crossing runs, misses too, into doc/crossings.md
 crossings: netlists
 	$(PYTHON) benches/crossings.py
+
+# long records on the model (linearity from 0.1 to 10 GHz, PRBS7 spectrum, eye) at the four corners
+MODEL_RUNS := build/signoff/wadstack.sim.model/spec/model
+records: netlists
+	signoff sim $(CONFIG) model
+	$(PYTHON) model/records.py $(MODEL_RUNS) build/records
+
+# the datasheet's curves, committed with their generator
+# The wakeup bench exits 1 while its own row wakeup_vce is missed, so we go on when it has
+# written the waveform; the plot fails on a missing or garbled file.
+WAKEUP_WAVEFORM := build/signoff/wadstack.sim.wakeup/spec/wakeup/tt_hs_1.0/wakeup.dat
+curves: records
+	rm -f $(WAKEUP_WAVEFORM)
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --at hs=1; test -s $(WAKEUP_WAVEFORM)
+	$(PYTHON) model/plots.py $(MODEL_RUNS) build/records $(WAKEUP_WAVEFORM) doc/curves
+
+# largest 1 GHz input that keeps every npn13G2 under 1.6 V at fast_hot, on a grid of source levels
+safe-input: netlists
+	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "safe_input"' 'deck = "benches/safe_input.sp"' \
+		'minutes = 20' > build/safe_input.toml
+	signoff sim build/safe_input.toml safe_input --corner fast_hot --samples 0 \
+		--at level=0.50,0.55,0.60,0.65,0.70
 
 unit:
 	$(PYTHON) -m pytest -q tests

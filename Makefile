@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(foreach cell,gain_cell stack_bias bias_gen core,build/layout/$(cell).gds)
 
-.PHONY: all netlists layout plot blocks test unit signoff crossings clean
+.PHONY: all netlists layout plot blocks test unit signoff crossings nodesets clean
 
 all: netlists layout
 	@for bench in $(MAIN_BENCHES); do \
@@ -45,7 +45,14 @@ build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_finge
 build/stress.ctl: build/extracted/core_merged.spice $(TOP) benches/stress_probes.py
 	$(PYTHON) benches/stress_probes.py build/extracted/core_merged.spice $(TOP) \
 		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl \
-		--rise build/rise_keep.ctl build/rise_apply.ctl
+		--off build/npn_off.ctl --rise build/rise_keep.ctl build/rise_apply.ctl
+
+# initial guess of the enabled benches' operating point, committed with its generator; sparam misses
+# rows of its own, so its exit status is not the test: nodeset.py fails without the run's folder
+nodesets: netlists
+	-signoff sim $(CONFIG) sparam --corner tt --samples 0 --out build/signoff/nodeset
+	$(PYTHON) benches/nodeset.py build/signoff/nodeset/spec/sparam/tt_hs_1 benches/nodeset_enabled.spice \
+		--about "the enabled operating point of sparam at tt, hs = 1"
 
 build/prbs7.spice: benches/prbs7.py benches/measure.py
 	@mkdir -p build

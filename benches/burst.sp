@@ -25,6 +25,11 @@ rload out 0 50
 
 .save v(out) v(en) i(vsupply)
 
+* Every npn13G2 starts the operating point off, as it is in power-down. From ngspice's own first
+* guess, each junction at its critical voltage, the self-heating gives NaN and the operating point
+* fails at some corners.
+.include build/npn_off.ctl
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,9 @@ rsupply supply_r vcc 0.2
 * The 1 Tohm shunts and en high at the start let the first operating point converge with the
 * switched supply: without them the npn13G2 self-heating gives NaN at tt, hs = 1.
 .option rshunt=1e12
+* Start the operating point from the enabled state, since from ngspice's own first guess it gives
+* NaN in the self-heating in some mismatch samples.
+.include benches/nodeset_enabled.spice
 ven en_source 0 pwl(0 {vlogic} 1n {vlogic})
 ren en_source en 50
 vhs hs_source 0 {hs*vlogic}

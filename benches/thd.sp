@@ -4,6 +4,9 @@ wadstack 1 GHz tone, swing, distortion and stress
 * The 1 Tohm shunts and en high at the start let the operating point converge with the
 * switched supply: without them the npn13G2 self-heating gives NaN at tt.
 .option method=gear reltol=1e-4 rshunt=1e12
+* Start the operating point from the enabled state, since from ngspice's own first guess it gives
+* NaN in the self-heating in some mismatch samples.
+.include benches/nodeset_enabled.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}

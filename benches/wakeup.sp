@@ -24,6 +24,11 @@ rload out 0 50
 
 .save v(out) v(en) v(hs_source) i(vsupply)
 
+* Every npn13G2 starts the operating point off, as it is in power-down. From ngspice's own first
+* guess, each junction at its critical voltage, the self-heating gives NaN and the operating point
+* fails at some corners.
+.include build/npn_off.ctl
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,6 +42,10 @@ let level = 0.28*target*target/settled_first
 echo "tone_v = $&level"
 alterparam amplitude = $&level
 reset
+.endc
+* reset drops the devices' off flags, so they are set again
+.include build/npn_off.ctl
+.control
 tran 5p 100n 0 5p
 meas tran settled_vpp_deck pp v(out) from=55n to=65n
 meas tran icc_settled_ma avg i(vsupply) from=55n to=65n

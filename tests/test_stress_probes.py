@@ -122,3 +122,14 @@ def test_least_vce_for_flat_stack_devices(tmp_path):
     text = control.read_text()
     assert "let margin = vecmin((v(vcc) - v(xdut.xcore.cell1_mid))*stress_window + 1e3*outside)" in text
     assert text.count("let margin") == 1
+
+
+def test_off_block_names_every_npn(tmp_path):
+    off = tmp_path / "off.ctl"
+    stress_probes.main([str(CASES / "stress_cell.spice"), "--control", str(tmp_path / "c"),
+                        "--save", str(tmp_path / "s"), "--off", str(off)])
+    text = off.read_text()
+    assert "alter @q.xdut.x1.xq1.qnpn13g2[off] = 1" in text
+    assert "alter @q.xdut.x2.xq1.qnpn13g2[off] = 1" in text
+    assert "xm1" not in text
+    assert text.splitlines()[1] == ".control" and text.splitlines()[-1] == ".endc"

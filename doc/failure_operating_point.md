@@ -51,6 +51,6 @@ Every figure below is from the run named in its row, on the extracted core with 
 | `sparam --corner tt --samples 9`, samples 3, 7, 8, 9 | S21 at 10 GHz 11.664, 11.556, 11.652, 11.578 dB; bandwidth 59.8, 59.7, 60.8, 58.1 GHz |
 | `thd --corner tt --samples 9`, samples 3, 7, 9 | peak Vce at 2.0 Vpp 1.545, 1.537, 1.537 V; THD 2.08, 2.03, 2.31 % (high-swing) and 4.08, 3.90, 4.52 % (low-power) |
 
-The runs that converged before give the same figures. In `sparam --corner tt` the nominal S21 at 10 GHz is 11.631 dB and the bandwidth 60.08 GHz before and after (hs = 0: 10.854 dB both times), and samples 1, 2, 4, 5 and 6 agree within 0.0001 dB and 0.0002 GHz (`--samples 10` before, `--samples 9` after). All nine thd samples give figures, with a peak Vce of 1.535 to 1.555 V. For `thd --corner tt --samples 9` (nominal) and `burst --corner fast_hot --samples 0` we also ran each run's deck again with ngspice, in a folder of its own, with the nodesets or the off flags taken out. Each pair agrees in every printed digit: THD 2.091 and 3.925 %, peak Vce 1.5396 V and 237.8 mW for thd; 0 bit errors of 499, eye height 82.63 %, `burst_vce` 2.241 V and `mos_peak` 3.591 V for the burst.
+The runs that converged before give the same figures. In `sparam --corner tt` the nominal S21 at 10 GHz is 11.631 dB and the bandwidth 60.08 GHz before and after (hs = 0: 10.854 dB both times), and samples 1, 2, 4, 5 and 6 agree within 0.0001 dB and 0.0002 GHz (`--samples 10` before, `--samples 9` after). All nine thd samples give figures, with a peak Vce of 1.535 to 1.555 V. For `thd --corner tt --samples 9` (nominal), `burst --corner fast_hot --samples 0` and `wakeup --corner slow_hot --samples 0 --at hs=1` we also ran each run's deck again with ngspice, in a folder of its own, with the nodesets or the off flags taken out. Each pair agrees in every printed digit: THD 2.091 and 3.925 %, peak Vce 1.5396 V and 237.8 mW for thd; 0 bit errors of 499, eye height 82.63 %, `burst_vce` 2.241 V and `mos_peak` 3.591 V for the burst; a wake-up of 19.2 ns and `wakeup_vce` 1.669 V for the wakeup, as in "stack_bias: stack devices pass 1.6 V at wake-up and shut-down", under "On the extracted core".
 
 The burst at tt now has figures and misses its rows on bit errors, `mos_peak` and `burst_vce`. These are results of the design, not faults of the simulation: `burst_vce` is the steady-burst peak of Q3 described in "stack_bias: stack devices pass 1.6 V at wake-up and shut-down", under "Cause of what still fails", and `mos_peak` is on `Mreference` of `bias_gen`. The bit errors at tt were not looked into.

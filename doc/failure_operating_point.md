@@ -31,7 +31,7 @@ We took the operating point alone from each failing run's deck (its analyses rep
 - Any single device is enough. With self-heating on one npn13G2 and off on the other 23, 17 of the 24 devices alone bring the NaN in the burst deck at tt. At fast_hot, hs = 0, `Dshift` of `stack_bias` (Nx = 1, the largest `rth`, 11.4 kK/W) makes the operating point fail when it is the only device with self-heating.
 - The NaN appears in the first Newton iteration from ngspice's own first guess. With the iteration limit `itl1` at 1 the burst deck still prints the message, while a transient operating point that skips the Newton run (`optran 0 0 0 100p 2n 0`) converges with no NaN. That first guess sets every junction to its critical voltage, so every npn13G2 starts at milliamperes and tens of milliwatts, while in power-down every device is in fact off. We did not trace which term of the model gives the first NaN on the device's temperature node (`t`).
 - Once a temperature node is NaN, ngspice's limiting function sets it to zero only the first time (the message is printed once). Dynamic and true gmin stepping, source stepping and the transient operating point then all start from the poisoned solution and fail, which is the "timestep too small" at the end of each log.
-- Which run fails depends on small details of the numerics rather than on the corner. The Sparse solver in place of KLU makes the burst at tt converge and sample 1 of sparam fail, and none of `gmin`, `pivrel`, `pivtol`, `srcsteps` and `noopiter` made both the burst at tt and sample 3 of sparam converge. A nodeset of its own converged state does not save the wakeup deck at fast_hot, hs = 0, because the junctions still start at their critical voltage.
+- Which run fails depends on small details of the numerics rather than on the corner. The Sparse solver in place of KLU makes the burst at tt converge and sample 1 of sparam fail, and none of `gmin`, `pivrel`, `pivtol`, `srcsteps` and `noopiter` made both the burst at tt and sample 3 of sparam converge. A nodeset of its own converged state does not save the wakeup deck at fast_hot, hs = 0; with a nodeset ngspice still starts the junctions at their critical voltage.
 
 ### Fix
 

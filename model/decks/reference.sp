@@ -10,6 +10,7 @@ rsupply supply_r vcc 0.2
 
 * en high from the start, high-swing range
 .option rshunt=1e12
+.include benches/nodeset_enabled.spice
 ven en_source 0 dc {vlogic}
 ren en_source en 50
 vhs hs_source 0 dc {vlogic}

@@ -21,6 +21,9 @@ rsource in 0 50
 xdut in out vcc 0 en hs wadstack
 rload out 0 50
 
+* every npn13G2 starts the operating point off, as in the wakeup bench
+.include build/npn_off.ctl
+
 * collector currents of the cells' top devices
 .save v(en) v(xdut.vbias)
 .save @q.xdut.xcore.xcell1_xq3.qnpn13g2[ic] @q.xdut.xcore.xcell2_xq3.qnpn13g2[ic]

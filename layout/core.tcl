@@ -658,6 +658,9 @@ proc draw_bias_gen_body {} {
     well_tie rail
     mos pmos 0.45 1 1 rail mirror_gate enable_gate
     mos pmos 30 0.45 3 rail high_leg range_low
+    # a tie's rail rise on each side of the enable_gate rise, which kicked the node beside it
+    well_tie rail
+    mos pmos 0.45 1 1 rail high_leg enable_gate
     well_tie rail
     mos pmos 4 1 1 rail sense_gate sense_gate
     mos pmos 4 1 1 rail iref sense_gate
@@ -688,7 +691,12 @@ proc draw_bias_gen_body {} {
     substrate_tie
     mos nmos 4 0.45 1 gnd disable enable_gate
     resistor rhigh 0.5 73.5 3 rail disable
+    # Ties stand between the rises of the edges and those of the range nodes. Side by side,
+    # enable_gate coupled 3.4 fF into range_low and disable 2.3 fF into range_gate, and en
+    # kicked range_low 0.13 V above the rail and range_gate 0.13 V below gnd.
+    substrate_tie
     mos nmos 1 0.45 1 range_source range_low range_gate
+    substrate_tie
     mos nmos 1 0.45 1 gnd range_source enable_gate
     resistor rhigh 0.5 73.5 3 rail range_low
     substrate_tie

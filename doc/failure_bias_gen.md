@@ -37,3 +37,45 @@ Two steps failed on the way.
 The cell current is now 14.9 mA at tt, 13.1 mA at slow_cold, 12.4 mA at slow_hot and 16.2 mA at fast_hot (transient operating point of the whole driver, hs = 1, Q1 emitter voltage over its rsil at each corner).
 
 S21 at 10 GHz and the bandwidth at slow_hot do not follow the bias current. With the former bias_gen and its reference resistor shortened, a cell current of 10.7, 12.4, 14.2 and 17.0 mA gave 9.11, 9.21, 9.25 and 9.14 dB at 10 GHz and a bandwidth of 12.0 to 12.9 GHz (`sparam` deck at slow_hot, hs = 1). The cell's gm at 14 mA is 30.4 mS at slow_hot against 40.0 mS at tt (`gain_cell_block`), because its rsil emitter resistor is 14 % high at wcs and 18 % high at 85 C. The rsil terminations of both lines rise by as much, which lifts S21 below a few GHz, so the 1 GHz level that sets the -3 dB point is about 2 dB above the 10 GHz level. The peak Vce at 2.0 Vpp at slow_hot (1.63 to 1.66 V over the same currents, Q2 or Q3 of the cell at the idle end) is set by the share of `va` and `vb`, not by the cell current.
+
+## Enable edge kicks in power-down
+
+In power-down the internal rail sits one Vbe below vcc, 3.38 V at slow_hot, and it is also the level of the mirror gate and of `range_low`. Every MOS whose other terminal rests at gnd then keeps only about 0.2 V from the specification's 3.6 V, so any kick above the rail at an `en` edge is a fault.
+
+### What was seen
+
+| Run (commit 8662ae0) | mos_peak_v | Device and terminals |
+|---|---|---|
+| `burst`, slow_hot, hs = 1 | 3.919 V | `Mreference`, mirror gate to gnd, 2 ns after `en` rises |
+| `burst`, slow_cold, hs = 1 | 3.697 V | `Mreference`, mirror gate to gnd |
+| `wakeup`, slow_hot, hs = 0 | 3.617 V | `Mrange`, `range_low` to `range_gate`, as `en` rises |
+
+### Causes
+
+- Nothing drives `high_leg`, the sources of the high-swing mirror units, in power-down: `Mrange_switch` and `Mhigh` are both off, and the node floats. Its level is left to leakage and the benches' shunts: 0.42 V in `burst` (10 Gohm shunts), near the rail in `wakeup` (1 Tohm). When `Mrange_switch` opened about 1.5 ns after `en`, `high_leg` rose 2.8 V in 0.8 ns. The mirror gate couples to it through 101 fF of drawn wiring and the gate-source capacitance of the eleven `Mhigh` units, and only the 100 uA of `Mreference` pulls the gate down, since the diode-connected `Mmirror` does not conduct with its gate above the rail. The gate reached 3.92 V, 0.63 V above the rail. We found this in a copy of the `burst` deck at slow_hot that writes every saved node.
+- In the low-power range `range_low` is held at the rail only through 200 kohm. Its Metal2 rise stood 1.3 um from the `enable_gate` rise of `Mrange_enable` all the way up to the routing channel, 3.4 fF, and `en` lifted it 0.13 V above the rail. The `disable` rise beside the `range_gate` rise (2.3 fF) pulled `range_gate` 0.13 V below gnd as `disable` fell.
+
+### Fix
+
+- `Mpark_high`, an HV PMOS of 0.45/1 um from the rail to `high_leg` with its gate on `enable_gate`, holds `high_leg` at the rail in power-down, so it does not move when the range switch opens. It is as small as `Mpark`: enabled at slow_hot its gate is only about 0.57 V below the rail, and it leaks into the low-power leg. With it alone, the low-power supply current of `wakeup` at slow_hot rose by 0.5 uA of 28.7 mA (same copy of the deck).
+- In the layout a substrate tie stands on each side of `Mrange`, and a well tie on each side of `Mpark_high`, so no `enable_gate` or `disable` rise runs beside a range node or the mirror gate. The couplings fell to 0.27 fF (`enable_gate` to `range_low`) and 0.34 fF (`disable` to `range_gate`). DRC and LVS of the core pass (`signoff run signoff/core.toml --only drc,lvs`).
+
+A first layout put `Mpark_high` between `Mpark` and `Mrange_switch`. Its `enable_gate` rise then coupled 3.4 fF into the mirror gate, and the high-swing wake-up at slow_hot took 19.6 ns instead of 19.2 ns.
+
+### Results
+
+| Run | Before (8662ae0) | After | Worst device after |
+|---|---|---|---|
+| `burst`, slow_hot: mos_peak_v | 3.919 V | 3.594 V | `Mfollower`, `vbias` to the rail |
+| `burst`, slow_cold: mos_peak_v | 3.697 V | 3.289 V | `Mfollower`, `vbias` to the rail |
+| `burst`, fast_hot: mos_peak_v | 3.591 V | 3.560 V | `Mfollower`, `vbias` to the rail |
+| `wakeup`, slow_hot, hs = 1: mos_peak_v | 3.459 V | 3.459 V | `Mcurrent` of `stack_bias` |
+| `wakeup`, slow_hot, hs = 0: mos_peak_v | 3.617 V | 3.445 V | `Mcurrent` of `stack_bias` |
+| `pdown`, fast_hot, hs = 1 / 0: mos_peak_v | 3.445 / 3.375 V | 3.440 / 3.375 V | `Mrange` |
+| `wakeup`, slow_hot, hs = 1 / 0: settle_ns | 19.2 / 22.8 | 19.2 / 22.8 | |
+| `wakeup`, slow_hot, hs = 1 / 0: icc_settled_ma | 55.00 / 28.69 | 55.00 / 28.69 | |
+| `pdown`, fast_hot, hs = 1 / 0: icc_ua | 19.19 / 19.09 | 19.23 / 19.20 | |
+
+All runs are `signoff sim signoff/wadstack.toml BENCH --corner CORNER --samples 0` on the extracted core. The `burst` at slow_hot also drew 57.3 mA over its data window instead of 76.4 mA, and its bit errors fell from 137 to 22 of 499. The row `wakeup` at slow_hot, hs = 0, and the rows `burst`, `burst_vce` and `wakeup_vce` were missed before and are still missed. The core's own current row (`core_current` in `signoff/core.toml`) stops at tt before and after the change: the bench's core instance has no `supply` port. The settled supply currents of `wakeup` above stand in for it. The power-down current at fast_hot rose by up to 0.12 uA. We did not trace the path; with `high_leg` held at the rail, the eleven `Mhigh` units now sit at zero gate voltage in power-down, as the `Mlow` units always did.
+
+The worst MOS in `burst` is now `Mfollower`, with the power-down rail on its drain and `vbias` on its source; at fast_hot it was already the worst before. The data that reaches the input before `en` pulls `vbias` about 0.2 V below gnd through the input DC block and the line's termination. At slow_hot this pair gave 3.590 V before (the copy of the deck that saves the nodes) and 3.594 V after, which leaves 6 mV of margin. The likely cause of the 4 mV is the new ties' rail rises beside an `enable_gate` rise: the extracted coupling from `enable_gate` to the rail went from 9.9 to 19.5 fF.

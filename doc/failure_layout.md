@@ -35,4 +35,5 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 |---|---|---|
 | `share_10g` at 6.3 % on the drawn gain cell against 2.5 % on the schematic at tt, and 12.1 % at fast_hot once Re was 16.4 ohm (`gain_cell_block`) | The drawn wiring adds about 8 fF at Q3's collector and some at its base, and a smaller Re lowers Q1's share of the 10 GHz swing. | C3 from 18 to 12 fF (2.8 um) and C2 from 120 to 85 fF (7.5 um), in the schematic and the layout. The spread is then 1.7 to 7.0 % over the four corners. |
 | `mos_peak` 3.62 V in `pdown` at tt: `range_low` of `bias_gen` kicked 0.24 V above the rail as `en` rose | In the routing channel the `enable_gate` track ran beside the `range_low` track, 12.2 fF of coupling into a node held only by 200 kohm. | `enable_gate` takes the track next to `en`, which swings with it; the coupling fell to 3.4 fF and the peak to 3.45 V. |
+| `wakeup` at slow_hot, hs = 0: `Mrange` at 3.62 V, `range_low` 0.13 V above the rail and `range_gate` 0.13 V below gnd as `en` rose | The remaining 3.4 fF from `enable_gate` into `range_low` was the Metal2 rise of `Mrange_enable`'s gate, 1.3 um beside the rise of `Mrange`'s drain up to the channel; the `disable` rise stood as close to the `range_gate` rise (2.3 fF). | A substrate tie on each side of `Mrange`, whose gnd rise screens the pair: 0.27 and 0.34 fF. The run's peak fell to 3.445 V, in `stack_bias`; see "bias_gen: replica loop, reference and vbias impedance", section "Enable edge kicks in power-down". |
 | `thd` stopped by its 20 minute limit at slow_hot and fast_hot; `sparam` took 56 s against 13 s on the schematic | Magic lists every finger of every MOS as a device, 1,532 of them with the switched supply, and ngspice's Sparse solver slowed on the coupling capacitors. | `layout/merge_fingers.py` joins the fingers on the same nets into one device with m, and the benches use the KLU solver. `sparam` then took 15 s with the same figures. |

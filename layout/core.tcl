@@ -507,15 +507,16 @@ proc draw_stack_bias_body {} {
     load stack_bias_body -quiet
     set cursor 0.0
     substrate_tie
-    # enable cascode in two parts, above the current-gated pull-down
-    resistor rppd 0.5 38.5 1 en enable_gate
+    # enable pull-down in three parts, in series with the current-gated one
+    resistor rppd 0.5 12.8 1 en enable_gate
     resistor rhigh 0.5 67.6 3 enable_gate gnd
-    mos nmos 50 0.45 5 drive level enable_gate
-    mos nmos 50 0.45 5 drive level enable_gate
+    for {set part 0} {$part < 3} {incr part} {
+        mos nmos 50 0.45 5 gnd drive enable_gate
+    }
     substrate_tie
     # Mcurrent in five parts, each beside a substrate tie (LU.b)
     for {set part 0} {$part < 5} {incr part} {
-        mos nmos 200 0.45 20 gnd drive vbias
+        mos nmos 200 0.45 20 drive level vbias
         substrate_tie
     }
     npn switch_gate switch_gate level

@@ -82,6 +82,7 @@ DEVICES = dict([
     resistor("rppd", 1, 19),
     resistor("rppd", 0.5, 9.6),
     resistor("rppd", 0.5, 38.5),
+    resistor("rppd", 0.5, 12.8),
     resistor("rppd", 2, 4),
     resistor("rppd", 1, 13.3),
     resistor("rppd", 1, 9.4),

@@ -56,26 +56,26 @@ C {sg13g2_pr/rhigh.sym} 840 1120 0 0 {name=Rlevel_park spiceprefix=X model=rhigh
 C {devices/lab_pin.sym} 840 1090 0 1 {name=l23 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 840 1150 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {1 Mohm parks the level node under 3.4 V} 880 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1380 0 0 {name=Menable spiceprefix=X model=sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 m=1}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l25 sig_type=std_logic lab=level}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1380 0 0 {name=Menable spiceprefix=X model=sg13_hv_nmos w=150e-6 l=0.45e-6 ng=15 m=1}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l25 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} -20 1380 0 0 {name=l26 sig_type=std_logic lab=enable_gate}
-C {devices/lab_pin.sym} 20 1410 0 1 {name=l27 sig_type=std_logic lab=drive}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {100 um cascode, cut at once by en's fall; drive stays under 0.9 V on the edge} 40 1310 0 0 0.2 0.2 {}
+T {150 um: a third of the 50 um drop that Mcurrent's source took from vbias; cut at once by en's fall} 40 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=Mcurrent spiceprefix=X model=sg13_hv_nmos w=1000e-6 l=0.45e-6 ng=100 m=1}
-C {devices/lab_pin.sym} 440 1350 0 1 {name=l29 sig_type=std_logic lab=drive}
+C {devices/lab_pin.sym} 440 1350 0 1 {name=l29 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 400 1380 0 0 {name=l30 sig_type=std_logic lab=vbias}
-C {devices/lab_pin.sym} 440 1410 0 1 {name=l31 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 440 1410 0 1 {name=l31 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} 440 1380 0 1 {name=l32 sig_type=std_logic lab=gnd}
-T {1000 um, source on gnd: all of vbias drives it, so it closes the switch as the stack starts} 460 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1380 0 0 {name=Renable spiceprefix=X model=rppd w=0.5e-6 l=38.5e-6 m=1 b=0 body=gnd}
+T {1000 um: closes the switch near vbias 0.8 V, once the stack conducts} 460 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1380 0 0 {name=Renable spiceprefix=X model=rppd w=0.5e-6 l=12.8e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 840 1350 0 1 {name=l33 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 840 1410 0 1 {name=l34 sig_type=std_logic lab=enable_gate}
-T {20 kohm} 880 1310 0 0 0.2 0.2 {}
+T {6.7 kohm: with Menable's gate, the 20 kohm and 50 um time constant} 880 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1640 0 0 {name=Renable_pull spiceprefix=X model=rhigh w=0.5e-6 l=67.6e-6 m=1 b=0 body=gnd}
 C {devices/lab_pin.sym} 0 1610 0 1 {name=l35 sig_type=std_logic lab=enable_gate}
 C {devices/lab_pin.sym} 0 1670 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {200 kohm: an open pin is off, and en's 3.6 V is divided} 40 1570 0 0 0.2 0.2 {}
+T {200 kohm: an open pin is off, and en's 3.6 V gives 3.48 V} 40 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1640 0 0 {name=Mgate_up spiceprefix=X model=sg13_hv_pmos w=400e-6 l=0.45e-6 ng=40 m=1}
 C {devices/lab_pin.sym} 440 1610 0 1 {name=l37 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 400 1640 0 0 {name=l38 sig_type=std_logic lab=kick}

@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 20 1350 0 1 {name=l25 sig_type=std_logic lab=drive}
 C {devices/lab_pin.sym} -20 1380 0 0 {name=l26 sig_type=std_logic lab=enable_gate}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {150 um: a third of the 50 um drop that Mcurrent's source took from vbias; cut at once by en's fall} 40 1310 0 0 0.2 0.2 {}
+T {150 um: halves the drop that Mcurrent's source takes from vbias; cut at once by en's fall} 40 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=Mcurrent spiceprefix=X model=sg13_hv_nmos w=1000e-6 l=0.45e-6 ng=100 m=1}
 C {devices/lab_pin.sym} 440 1350 0 1 {name=l29 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 400 1380 0 0 {name=l30 sig_type=std_logic lab=vbias}

@@ -86,3 +86,77 @@ Two binding rows got worse. THD in the low-power range at slow_cold went from 4.
 - Take the steady burst's Q3 peak to the gain cell: a larger C3, or a feed for Q3's base that follows the line at the pattern's high frequencies, so that Q3's emitter is not left on its capacitance when the cell cuts off. The burst bench's drive (0.53 V) gives 2.1 Vpp at the output, a little over the 2.0 Vpp of the tone benches.
 - A faster `vbias` at wake-up would restore both the THD in the low-power range and the wake-up margin at slow_hot; that belongs to bias_gen.
 - `iref` is not used by this cut, so bias_gen's copy of it, and its `vbias` sense branch, can go.
+
+## Fourth attempt: a stronger enable device under the pull-down
+
+### What was built
+
+The third cut pulls the switch gate down through Mcurrent (1000 um, gate on `vbias`) above Menable (50 um, gate on `en` through 20 kohm and 200 kohm). On the extracted core Menable's drop, 0.04 to 0.17 V while the switch gate falls from 3.5 to 1.0 V (copies of the wake-up deck at slow_cold with the nodes saved), sat in Mcurrent's source, so the pull-down lost that much gate drive, and more through the body effect, just where `vbias` stands only 0.1 to 0.2 V above the HV NMOS threshold. Menable is now 150 um and Renable 6.7 kohm. The drop is about halved (0.02 to 0.05 V against 0.04 to 0.10 V at hs = 0 in the same copies), and `enable_gate` charges the wider gate with the former time constant, so Menable still cuts the path at once when `en` falls. With 3.6 V on `en` the divider gives 3.48 V on `enable_gate`. Mcurrent keeps its size and its gate: `vbias` carries no more load than before, and the pull-down still acts only as `vbias` rises, once the stack current starts.
+
+In the layout Menable is three parts of 50 um beside the enable divider, and Renable a new 0.5 by 12.8 um rppd in the device list. After `make netlists`, `signoff run signoff/core.toml --only lvs` and `--only drc` both pass.
+
+### What any switch drive can give
+
+Before drawing, we bounded the gain. In copies of the wake-up deck on the extracted third cut, a 20 ohm switch pulled the switch gate to 0.8 V as soon as `vbias` passed 0.8 V, the earliest that the stack current allows. The supply then reached 3.5 V 3.1 to 3.6 ns sooner than with the third cut's pull-down, but the wake-up hardly moved: 24.8 and 22.8 ns at slow_cold, 22.2 and 17.8 ns at slow_hot (hs = 0 and 1), against 24.8, 23.2, 22.8 and 19.2 ns.
+
+| Copy of the wake-up deck: supply at 3.5 V (ns after `en`) | slow_cold, hs = 0 | slow_cold, hs = 1 | slow_hot, hs = 1 |
+|---|---|---|---|
+| Third cut | 23.4 | 21.9 | 17.9 |
+| Fourth cut | 22.2 | 21.0 | not run |
+| Menable above Mcurrent (first step below) | 21.8 | 20.6 | 16.2 |
+| Ideal switch at `vbias` = 0.8 V | 19.8 | 18.8 | 14.6 |
+
+The third cut's copies at hs = 1 ran a tone of 0.30 V instead of 0.56 V. The rest of the wake-up is `vbias`. At slow_cold it stays under 0.1 V for 12.7 ns (hs = 0) and 14.0 ns (hs = 1) after `en` rises, and passes 0.8 V at 18.8 and 17.9 ns. With either drive the output comes within 1 dB of its settled level only once `vbias` is within 3.4 to 6.9 % of its settled value (copies with Menable above Mcurrent, both corners and ranges).
+
+### Faults found on the way
+
+- The first step put Menable (100 um) above Mcurrent as a cascode, with Mcurrent's source on gnd. It reached the bound above within 0.2 ns in the copies of the wake-up deck, but `signoff sim signoff/wadstack.toml pdown --corner fast_hot` put 1.97 V on Dlevel (hs = 1) and 3.67 V on Menable (hs = 0), against at most 1.32 and 3.45 V for the third cut in the same deck. We think that as a cascode Menable keeps Mcurrent saturated, at its full current, until `enable_gate` has fallen to about a threshold, so after `en` falls the pull-down fights the kicked pull-up through Dlevel; in the third cut's order the rising `drive` node throttles Mcurrent at once. We did not separate the cause of Menable's 3.67 V. Menable went back under Mcurrent.
+
+### Figures
+
+Every figure is from the extracted core. The fourth cut's figures come from `signoff sim signoff/wadstack.toml BENCH --corner CORNER --samples 0` at this commit. The third cut's come from the same command before the change (wake-up at slow_cold), or from its extracted core run through this attempt's signoff decks (wake-up at slow_hot, the bursts, pdown and thd). Two figures in a cell are for hs = 1 and hs = 0.
+
+| Row | Bench | Corner | Limit | Third cut | Fourth cut |
+|---|---|---|---|---|---|
+| `wakeup` (ns), hs = 0 only | wakeup | tt | at most 20 | 20.2 | 20.6 |
+| `wakeup` (ns) | wakeup | slow_cold | at most 20 | 23.2 / 24.8 | 23.0 / 24.8 |
+| `wakeup` (ns) | wakeup | slow_hot | at most 20 | 19.2 / 22.8 | 18.2 / 22.4 |
+| `wakeup_vce` (V) | wakeup | slow_cold | at most 1.6 | 1.650 / 1.459 | 1.651 / 1.467 |
+| `wakeup_vce` (V) | wakeup | slow_hot | at most 1.6 | 1.669 / 1.548 | 1.671 / 1.566 |
+| `mos_peak_v` (V) | wakeup | slow_cold | at most 3.6 | 3.691 / 3.694 | 3.691 / 3.694 |
+| `mos_peak_v` (V) | wakeup | slow_hot | at most 3.6 | 3.459 / 3.617 | 3.458 / 3.616 |
+| `burst` (bit errors of 499) | burst | slow_cold | 0 | 98 | 76 |
+| `burst` (bit errors of 499) | burst | slow_hot | 0 | 137 | 52 |
+| eye height (% of swing) | burst | slow_cold | | 9.4 | 19.6 |
+| eye height (% of swing) | burst | slow_hot | | 12.0 | 34.2 |
+| `burst_vce` (V) | burst | slow_cold | at most 1.6 | 1.822 | 1.828 |
+| `burst_vce` (V) | burst | slow_hot | at most 1.6 | 1.822 | 1.829 |
+| `mos_peak` (V) | burst | slow_cold | at most 3.6 | 3.697 | 3.697 |
+| `mos_peak` (V) | burst | slow_hot | at most 3.6 | 3.919 | 3.919 |
+| `pdown_vce` (V) | pdown | fast_hot | at most 1.6 | 1.224 / 1.321 | 1.425 / 1.321 |
+| `pd_current` (uA) | pdown | fast_hot | at most 20 | 19.19 / 19.08 | 19.19 / 19.08 |
+| `mos_peak_v` (V) | pdown | fast_hot | at most 3.6 | 3.445 / 3.375 | 3.448 / 3.448 |
+| `thd_lp` (%) | thd | slow_cold | at most 5 | 4.432 | 4.433 |
+| `thd_hs` (%) | thd | slow_cold | at most 5 | 2.346 | 2.347 |
+| `vce_peak` (V), 2.0 Vpp | thd | slow_cold | at most 1.6 | 1.538 | 1.539 |
+| `lp_ratio` (%) | thd | slow_cold | at most 55 | 51.20 | 51.20 |
+| `mos_peak_v` (V) | thd | slow_cold | at most 3.6 | 3.003 | 3.004 |
+
+The bursts judged 499 bits each. The first step, with Menable above Mcurrent, gave 73 and 35 errors at slow_cold and slow_hot in the same bench, but it is not kept (above). The thd bench starts enabled, so the change does not reach it, and its figures agree to the last digit but one.
+
+### Cause of what still fails
+
+`wakeup` and `burst` are set by `vbias`, not by the switch. Even the ideal switch leaves 24.8 ns at slow_cold and 22.2 ns at slow_hot in the low-power range, and `vbias` does not move for 9.6 to 14.0 ns after `en` rises at the slow corners (copies of the wake-up deck). The burst's window starts 20 ns after `en`, when the output is still 7.2 dB under its settled level at slow_cold (hs = 1, copy with Menable above Mcurrent), so the errors fall but no drive of the switch can take them to 0.
+
+At tt the low-power wake-up went from 20.2 to 20.6 ns (`--at hs=0`; `wakeup_vce` 1.506 and 1.515 V). In copies of the wake-up deck the two envelopes stay within 0.5 dB of each other: the fourth cut is 0.3 to 0.5 dB nearer its settled level at 17 to 19 ns after `en`, when its supply rises sooner, and 0.05 to 0.1 dB further at 20 to 21 ns, where the envelope crosses 1 dB, so the crossing moves later. Neither meets the row.
+
+`wakeup_vce` and `burst_vce` are unchanged, for the causes given under the third attempt.
+
+`mos_peak` passes 3.6 V only in bias_gen: its reference mirror NMOS reaches 3.92 V at slow_hot and 3.70 V at slow_cold over the burst, its range NMOS 3.62 V and its high-swing leg PMOS 3.69 V in the wake-up runs, the same as in the third cut to within 1 mV. In stack_bias the largest are Mcurrent's 3.46 V at slow_hot in the wake-up and Menable's gate at 3.45 V at fast_hot in pdown.
+
+`pdown_vce` is still met, but at fast_hot (hs = 1) the worst device is now Dlevel at 1.42 V, where the third cut's worst was 1.22 V in bias_gen. We think that Menable, with less drop, lets Mcurrent carry more current through Dlevel while the kicked pull-up raises the switch gate after `en` falls.
+
+### Next
+
+- A `vbias` that starts within a few ns of `en` at the slow corners is what the wake-up and the burst need; that belongs to bias_gen.
+- The MOS voltages over 3.6 V are in bias_gen's reference, mirror and range devices.

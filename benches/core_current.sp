@@ -17,7 +17,9 @@ vmeter1 line tap_out1 dc 0
 vmeter2 line tap_out2 dc 0
 vmeter3 line tap_out3 dc 0
 vmeter4 line tap_out4 dc 0
-xcore in_end in_end in_end in_end tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc 0 en hs core
+* The switched supply stays open: the line has its own source here, and the switch would only
+* add its current to the bias overhead that vsupply measures.
+xcore in_end in_end in_end in_end tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc supply 0 en hs core
 
 .save vmeter1#branch vmeter2#branch vmeter3#branch vmeter4#branch vsupply#branch v(vbias)
 

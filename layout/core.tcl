@@ -682,6 +682,8 @@ proc draw_bias_gen_body {} {
     resistor rhigh 0.5 8.35 1 enable_gate ptat_gate
     substrate_tie
     mos nmos 10 1 1 reference_base mirror_gate reference_gate
+    # start-up kick of the follower's gate, beside Mreference so that reference_gate stays short
+    mos nmos 4 0.45 1 replica_gate rail reference_gate
     mos nmos 10 1 1 ptat_base rail ptat_gate
     resistor rppd 2 4 1 reference_base ptat_base
     resistor rppd 1 13.3 1 ptat_base gnd

@@ -253,3 +253,9 @@ C {devices/lab_pin.sym} -20 4240 0 0 {name=l138 sig_type=std_logic lab=mirror_ga
 C {devices/lab_pin.sym} 20 4210 0 1 {name=l139 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 20 4240 0 1 {name=l140 sig_type=std_logic lab=rail}
 T {20 uA from en, so the ladder closes early} 40 4170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4240 0 0 {name=Mkick spiceprefix=X model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 440 4210 0 1 {name=l141 sig_type=std_logic lab=rail}
+C {devices/lab_pin.sym} 400 4240 0 0 {name=l142 sig_type=std_logic lab=reference_gate}
+C {devices/lab_pin.sym} 440 4270 0 1 {name=l143 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 440 4240 0 1 {name=l144 sig_type=std_logic lab=gnd}
+T {start-up kick of the follower's gate; small, since the 25 kohm feed charges its gate} 460 4170 0 0 0.2 0.2 {}

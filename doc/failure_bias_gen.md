@@ -79,3 +79,41 @@ A first layout put `Mpark_high` between `Mpark` and `Mrange_switch`. Its `enable
 All runs are `signoff sim signoff/wadstack.toml BENCH --corner CORNER --samples 0` on the extracted core. The `burst` at slow_hot also drew 57.3 mA over its data window instead of 76.4 mA, and its bit errors fell from 137 to 22 of 499. The row `wakeup` at slow_hot, hs = 0, and the rows `burst`, `burst_vce` and `wakeup_vce` were missed before and are still missed. The core's own current row (`core_current` in `signoff/core.toml`) stops at tt before and after the change: the bench's core instance has no `supply` port. The settled supply currents of `wakeup` above stand in for it. The power-down current at fast_hot rose by up to 0.12 uA. We did not trace the path; with `high_leg` held at the rail, the eleven `Mhigh` units now sit at zero gate voltage in power-down, as the `Mlow` units always did.
 
 The worst MOS in `burst` is now `Mfollower`, with the power-down rail on its drain and `vbias` on its source; at fast_hot it was already the worst before. The data that reaches the input before `en` pulls `vbias` about 0.2 V below gnd through the input DC block and the line's termination. At slow_hot this pair gave 3.590 V before (the copy of the deck that saves the nodes) and 3.594 V after, which leaves 6 mV of margin. The likely cause of the 4 mV is the new ties' rail rises beside an `enable_gate` rise: the extracted coupling from `enable_gate` to the rail went from 9.9 to 19.5 fF.
+
+## Late `vbias` after `en` rises
+
+### What was seen
+
+We reran the `wakeup` deck at slow_cold, hs = 0, on the extracted core of commit b28d900, in a copy that writes every saved node of bias_gen. Times are from the `en` edge.
+
+| Node | Before | With Mkick (copy of the deck, device added to the same extraction) |
+|---|---|---|
+| `reference_gate` at 2.0 V | 4.0 ns | 4.2 ns |
+| `mirror_gate` down to 2.0 V | 6.3 ns | 7.4 ns |
+| `replica_gate`, lowest | -0.26 V | -0.11 V |
+| `replica_gate` at 0.5 V | 10.1 ns | 3.5 ns |
+| `replica_gate` at 1.8 V | 16.6 ns | 12.6 ns |
+| `vbias` at 0.1 V | 13.1 ns | 6.9 ns |
+| `vbias` at 0.8 V | 18.9 ns | 14.9 ns |
+| `vbias` at 0.95 V | 23.1 ns | 19.1 ns |
+
+The reference is up within about 4 ns. The time is lost on `replica_gate`, the follower's gate. Once the clamp lets go nothing holds it, and the fall of `mirror_gate` pulls it to -0.26 V through 66 fF of wiring and the drain overlap of the mirror units. Mlow passes no current until `mirror_gate` is a PMOS threshold under the rail, and then its 180 uA charges about 0.8 pF at 0.22 V/ns. `vbias` trails the gate by one follower Vgs, about 1 V at slow_cold, so it does not move until the gate has climbed 1.2 V from its lowest point.
+
+### Fix
+
+Mkick, an HV NMOS of 4/0.45 um from the rail to `replica_gate` with its gate on `reference_gate`, lifts the follower's gate as the reference comes up and lets go at a threshold under `reference_gate`, about 1.0 V at slow_cold against a settled `replica_gate` of 2.0 V. Settled, its Vgs is 0.05 V at slow_cold and 0.15 V at fast_hot, so it is off (copies of the deck at both corners, hs = 0). From there Mlow takes the gate up as before, so the stack current still ramps over about 5 ns. In power-down its gate is at gnd and its source at one small Vbe, so it adds no path to the supply current. It is small because the reference's 25 kohm feed charges its gate.
+
+In the layout Mkick stands beside Mreference. A first layout put it beside the follower, and the long `reference_gate` route added about 70 fF to that node (31 fF to gnd, 28 fF to the rail, 13 fF to `mirror_gate`): the reference slowed and the wake-up at slow_cold took 23.4 and 26.0 ns (hs = 1 and 0) instead of 19.8 and 24.6 ns. DRC and LVS of the core pass with the kept layout (`signoff run signoff/core.toml --only drc,lvs`).
+
+### Results
+
+`signoff sim signoff/wadstack.toml wakeup --corner slow_cold --samples 0` on the extracted core, before (b28d900) and after:
+
+| Figure, slow_cold | hs = 1 before | hs = 1 after | hs = 0 before | hs = 0 after |
+|---|---|---|---|---|
+| settle_ns | 19.8 | 19.0 | 24.6 | 21.8 |
+| mos_peak_v | 3.213 | 3.219 | 3.258 | 3.207 |
+| vce_peak_v | 1.652 | 1.652 | 1.463 | 1.462 |
+| icc_settled_ma (deck's sign) | -52.62 | -52.62 | -26.93 | -26.94 |
+
+The row `wakeup` at slow_cold, hs = 0, is still missed by 1.8 ns. What remains is the climb of `replica_gate` from the kick's let-go point, which Mlow's current sets, and the fall of `mirror_gate`, which 100 uA sets.

@@ -116,6 +116,6 @@ In the layout Mkick stands beside Mreference. A first layout put it beside the f
 | vce_peak_v | 1.652 | 1.652 | 1.463 | 1.462 |
 | settled supply current (mA) | 52.62 | 52.62 | 26.93 | 26.94 |
 
-At slow_hot the same command gives, after the change, a settle_ns of 18.0 and 20.4 (hs = 1 and 0), mos_peak_v of 3.461 and 3.429 V and a settled supply current of 55.00 and 28.70 mA; we did not rerun slow_hot at b28d900. `signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.38 and 19.36 uA in power-down (hs = 1 and 0) and a mos_peak_v of 3.448 V. The same deck at hs = 1 with Mkick taken out of the extraction gives 19.37 uA, so Mkick adds 0.01 uA. We did not run `wakeup` at fast_hot or the core's own current row.
+At slow_hot the same command gives, after the change, a settle_ns of 18.0 and 20.4 (hs = 1 and 0), mos_peak_v of 3.461 and 3.429 V and a settled supply current of 55.00 and 28.70 mA; we did not rerun slow_hot at b28d900. `signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.38 and 19.36 uA in power-down (hs = 1 and 0) and a mos_peak_v of 3.448 V. The same deck at hs = 1 with Mkick taken out of the extraction gives 19.37 uA, so Mkick adds 0.01 uA. At tt the wake-up takes 15.2 and 17.6 ns (hs = 1 and 0), with mos_peak_v of 3.331 and 3.281 V; there the row `wakeup_vce` is missed at hs = 1 (1.667 V), which we did not compare with b28d900. We did not run `wakeup` at fast_hot or the core's own current row.
 
 The row `wakeup` at slow_cold, hs = 0, is still missed by 1.8 ns, and at slow_hot, hs = 0, by 0.4 ns. What remains is the climb of `replica_gate` from the kick's let-go point, which Mlow's current sets, and the fall of `mirror_gate`, which 100 uA sets.

@@ -1,7 +1,10 @@
 wadstack bias start-up from a slow supply ramp and from enable
 .include spice/wadstack.spice
 .param hs=1 ramp=1
-.option method=gear reltol=1e-4
+* The 1 Tohm shunts and every npn13G2 off at the start let the power-down operating point of the
+* second run converge with the switched supply, as in the wakeup bench.
+.option method=gear reltol=1e-4 rshunt=1e12
+.include build/npn_off.ctl
 
 * the supply ramps from 0 in 10 us with en high, or is up while en rises at 1 us
 vsupply supply 0 pwl(0 {vdd*(1 - ramp)} 10u {vdd})
@@ -26,6 +29,10 @@ set icc_ramp = $&icc_ramp
 
 alterparam ramp = 0
 reset
+.endc
+* reset drops the devices' off flags, so they are set again
+.include build/npn_off.ctl
+.control
 tran 1n 5u 0 10n
 meas tran icc_enable avg i(vsupply) from=4u to=5u
 let current_ratio = $icc_ramp/icc_enable

@@ -126,17 +126,17 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 1
      - At slow_hot the cell current was 10.5 mA, S21 at 10 GHz 9.1 dB, the bandwidth 12.9 GHz, the peak Vce at 2.0 Vpp 1.645 V and THD in the low-power range 6.7 %.
      - serious
-     - Two causes. The Vbe over R reference fell hot and at the wcs resistor corner: ``bias_gen`` now has a PTAT reference and a replica resistor of rppd and rhigh, which hold the cell current within 12.4 to 16.7 mA over the four corners (``core_current`` on the extracted core). The emitter resistor and the line terminations were rsil, which is a third high at slow_hot, so gm fell and S21 below a few GHz rose: they are rppd now, and Re is 16.4 ohm. On the extracted core S21 at 10 GHz is 10.3 dB and the bandwidth 46.2 GHz at slow_hot, and THD in the low-power range 4.6 %. The peak Vce is finding 4.
+     - Two causes. The Vbe over R reference fell hot and at the wcs resistor corner: ``bias_gen`` now has a PTAT reference and a replica resistor of rppd and rhigh, which hold the cell current within 12.1 to 16.0 mA over the four corners (``core_current`` on the extracted core, CI run of commit ef6a72d). The emitter resistor and the line terminations were rsil, which is a third high at slow_hot, so gm fell and S21 below a few GHz rose: they are rppd now, and Re is 16.4 ohm. On the extracted core S21 at 10 GHz is 10.3 dB and the bandwidth 46.2 GHz at slow_hot, and THD in the low-power range 4.6 %. The peak Vce is finding 4.
      - Rows ``s21_10g``, ``bw_3db``, ``thd_lp`` and ``vce_peak`` at the new corner slow_hot; the core's own row ``cell_current``.
    * - 2
      - In ``wakeup`` at slow_hot Q3 of the output cell sat at 2.0 to 2.37 V for about 8 ns with 1 to 10 mA flowing, because only the keep-alive supplied the base currents before the ladder closed.
      - serious
-     - This was the third recorded attempt on these rows. ``stack_bias`` now switches the collector supply with two stacked HV PMOS and hangs its ladder from the line without cuts, after a review of that plan (next table), so in power-down the line, the bases and the emitters rest near 0. ``pdown_vce`` is met. The wake-up peak (Q1 or Q3 of the output cell, 1.6 to 1.7 V) and the burst's steady peaks (Q3 of the output cell when the PRBS7 runs cut the cell off, 1.8 to 2.2 V) still pass 1.6 V; both rows stand in the pending list with their figures, and the note on ``stack_bias`` gives the cause and the next step.
+     - This was the third recorded attempt on these rows. ``stack_bias`` now switches the collector supply with two stacked HV PMOS and hangs its ladder from the line without cuts, after a review of that plan (next table), so in power-down the line, the bases and the emitters rest near 0. ``pdown_vce`` is met. The wake-up peak (Q1 or Q3 of the output cell, 1.6 to 1.7 V) and the burst's steady peaks (Q3 of the output cell when the PRBS7 runs cut the cell off, 1.8 to 2.2 V) still pass 1.6 V; both rows stand in the pending list with their figures, and the note on ``stack_bias`` gives the cause and the next step. A fourth attempt, a stronger pull-down of the switch gate, left both peaks unchanged (1.65 to 1.67 V and 1.83 to 2.24 V in the CI run of commit ef6a72d).
      - Rows ``wakeup_vce``, ``pdown_vce`` and ``burst_vce``.
    * - 3
      - ``burst`` stopped at slow_hot with "timestep too small" in Q1 of the first cell during the wake-up.
      - serious
-     - The burst's step limit went from 2 to 1 ps; the run then completes at slow_hot.
+     - The burst's step limit went from 2 to 1 ps; the run then completes at slow_hot. Its power-down operating point later gave NaN in the self-heating at tt on the extracted core; every npn13G2 now starts that operating point off. In the CI run of commit ef6a72d the burst runs at every corner with no bit error.
      - Rows ``burst``, ``burst_vce`` and ``mos_peak`` at slow_hot, which fail if the run stops.
    * - 4
      - The peak Vce at 2.0 Vpp was 1.584 to 1.594 V against 1.6 V, with Q2 of the last cell the worst device, and Q3 rested at 1.53 V in power-down at slow_hot.
@@ -146,7 +146,7 @@ The first cut met every locked row at tt, slow_cold and fast_hot on the schemati
    * - 5
      - Wake-up took 19.4 ns (hs = 1) and 20.0 ns (hs = 0) at slow_hot against 20 ns, about 4 ns of it before ``vbias`` moved.
      - moderate
-     - The new reference runs at 100 uA into a mirror input of 10 um, so the mirror gate moves 2.5 times faster, and the follower is twice as wide. ``bias_gen`` alone gave 14.8 and 12.6 ns at slow_hot on the schematic. On the extracted core with the switched supply the wake-up is 19.2 and 22.8 ns there, and 23 to 25 ns at slow_cold, because the switch closes late; the row stands in the pending list.
+     - The new reference runs at 100 uA into a mirror input of 10 um, so the mirror gate moves 2.5 times faster, and the follower is twice as wide. ``bias_gen`` alone gave 14.8 and 12.6 ns at slow_hot on the schematic. On the extracted core with the switched supply the wake-up was 19.2 and 22.8 ns there, and 23 to 25 ns at slow_cold. A bound run with an ideal switch showed the switch is not the limit: ``vbias`` did not move for 10 to 14 ns after ``en``, because the follower's gate climbs on the low-range mirror's current. A start-up kick on that gate brings the wake-up to 19.0 and 21.8 ns at slow_cold and 18.0 and 20.4 ns at slow_hot (hs = 1 and 0, CI run of commit ef6a72d); the low-power range still misses at both slow corners and the row stands in the pending list.
      - Row ``wakeup`` at every corner.
    * - 6
      - ``sparam`` and ``noise`` turned self-heating off for their operating point, so their devices sat 10 to 30 K below their junction temperature.

@@ -46,8 +46,14 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 raise TableError(f"{path}: row {line['row']} at {line['where']}: {line['value']!r}") from None
-            sample = next((word for word in words[1:] if word.startswith("sample")), "")
-            condition = " ".join(word for word in words[1:] if not word.startswith("sample"))
+            # a mismatch sample is named "sample N"
+            rest = words[1:]
+            sample = ""
+            if "sample" in rest:
+                index = rest.index("sample")
+                sample = " ".join(rest[index:index + 2])
+                rest = rest[:index] + rest[index + 2:]
+            condition = " ".join(rest)
             values[line["row"]].append((words[0], condition, sample, value))
     return values
 
@@ -72,6 +78,8 @@ def table(rows, values):
         source = "model" if row["figure"].startswith("model.") else "extracted"
         measured = values.get(row["name"], [])
         name = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
+        if row.get("about"):
+            name += f", {row['about']}"
         if not measured:
             lines.append(f"| {name} | | {limit_text(row)} | | | | | | | | {row.get('unit', '')} | not measured |")
             continue

@@ -29,7 +29,7 @@ def test_least_typical_and_greatest_in_either_order(tmp_path, order):
 
 
 def test_mismatch_samples_apart_from_the_corners(tmp_path):
-    lines = ["gain,tt hs=1,11.6,dB,x", "gain,tt hs=1 sample=1,11.5,dB,x", "gain,tt hs=1 sample=2,11.7,dB,x"]
+    lines = ["gain,tt hs=1,11.6,dB,x", "gain,tt hs=1 sample 1,11.5,dB,x", "gain,tt hs=1 sample 2,11.7,dB,x"]
     text = characteristics.table(ROWS[:1], characteristics.read_values(write(tmp_path, lines)))
     sampled = next(line for line in text.splitlines() if "mismatch" in line).split(" | ")
     assert sampled[1] == "hs=1 2 mismatch samples"

@@ -32,6 +32,8 @@ alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 * with it the operating point gives NaN in ngspice; the first pass is at ambient.
 .include build/thermal.ctl
 .control
+* ngspice has no noise analysis with KLU, which the configuration sets for every run
+option sparse
 noise v(out) vsource lin 1 10g 10g
 set suffix = ""
 .endc

@@ -82,7 +82,7 @@ At clip Q1 of a cell cuts off, and the whole stack span falls across its three d
 | Output swing (Vpp) | 2.05 | 2.24 | 2.41 | 2.57 | 2.70 |
 | Peak Vce of any npn13G2 (V) | 1.532 | 1.568 | 1.603 | 1.635 | 1.664 |
 
-The largest safe input is therefore about 0.59 V of source EMF amplitude at 1 GHz (interpolated between the two middle levels), where the output reaches about 2.4 Vpp. That is 1.7 dB above the 2.0 Vpp level (0.491 V at fast_hot in the `thd` bench of the CI run of commit ef6a72d). The `thd` bench also drives the 2.0 Vpp level plus 3 dB at every corner and prints the peak Vce there as `vce_clip_v` (1.661 V at fast_hot in the same run).
+The largest safe input is therefore about 0.60 V of source EMF amplitude at 1 GHz (interpolated between the two middle levels), where the output reaches about 2.4 Vpp. That is 1.7 dB above the 2.0 Vpp level (0.491 V at fast_hot in the `thd` bench of the CI run of commit ef6a72d). The `thd` bench also drives the 2.0 Vpp level plus 3 dB at every corner and prints the peak Vce there as `vce_clip_v` (1.661 V at fast_hot in the same run).
 
 ## Noise
 
@@ -93,7 +93,7 @@ The noise figure comes from `.noise` of the whole driver with a 50 ohm source an
 | Noise figure at 10 GHz | 4.33 | 4.63 | 4.81 | 4.13 | dB |
 | Output noise, 0.05 to 50 GHz, rms | 0.64 | 0.56 | 0.63 | 0.75 | mV |
 
-These come from the model bench's `.noise` run of the whole driver on the extracted core, hs = 1, with the self-heating off for the operating point, in the CI run of commit ef6a72d. The `noise` bench is not run by CI, since no row uses its figures; its last run (`signoff sim signoff/wadstack.toml noise --corner tt` at commit e9bdc3c, before this commit's bias changes) gave 4.45 dB at tt and 4.57 dB with every stack device at its junction temperature.
+These come from the model bench's `.noise` run of the whole driver on the extracted core, hs = 1, with the self-heating off for the operating point, in the CI run of commit ef6a72d. The `noise` bench is not run by CI, since no row uses its figures. Run alone at tt after the CI run (`signoff sim signoff/wadstack.toml noise --corner tt`, same circuit), it gives 4.33 dB, and 4.45 dB with every stack device at its own temperature rise from the wake-up transient (up to 28.6 K).
 
 ## Power-down and wake-up
 
@@ -168,7 +168,7 @@ The four gain cells, `stack_bias` and `bias_gen` are drawn as one core by `layou
 
 The per-tap figures are sums over the same run's extracted netlist. The core holds 132,300 um² of MIM in `Ccascode` alone, and with the top level's decoupling and DC blocks a whole chip would pass the kit's MIM density limit (MIM.gR), so a smaller `Ccascode` or a MOS capacitor in its place is still to be looked at.
 
-### What was not met
+## What was not met
 
 | Row | Worst figure | Where | Cause |
 |---|---|---|---|
@@ -177,7 +177,7 @@ The per-tap figures are sums over the same run's extracted netlist. The core hol
 | `burst_vce` | 2.243 V (limit 1.6) | fast_hot; 1.84 to 2.24 V at every corner | Q3 of a cell in the steady burst, when long runs of the PRBS7 pattern cut the cell off |
 | `s11_30g` (stretch) | -1.09 dB (aim -8) | fast_hot, at 50 MHz | the 14.7 pF input DC block, which the wake-up budget limits |
 
-### What was not run
+## What was not run
 
 - The `noise` bench is not part of CI, as no row uses it; the noise figures above are from the model bench's `.noise` run.
 - Mismatch is run at tt only (ten fixed-seed samples) for the rows that ask for it.

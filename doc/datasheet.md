@@ -175,7 +175,7 @@ The per-tap figures are sums over the same run's extracted netlist. The core hol
 | `wakeup` | 21.8 ns (limit 20) | slow_cold, hs = 0; 20.4 ns at slow_hot, hs = 0 | `vbias` comes up late: after the start-up kick the follower's gate still climbs about 1 V on the low-range mirror's current |
 | `wakeup_vce` | 1.671 V (limit 1.6) | slow_hot, hs = 1; 1.65 to 1.67 V at every corner in that range | Q1 or Q3 of the output cell during the wake-up, where the ladder's fixed shares of the line do not suit both ranges |
 | `burst_vce` | 2.243 V (limit 1.6) | fast_hot; 1.84 to 2.24 V at every corner | Q3 of a cell in the steady burst, when long runs of the PRBS7 pattern cut the cell off |
-| `pdown_vce` at a crossing | 1.884 V (limit 1.6) | ff transistors with wcs passives, hs = 1 (`doc/crossings.md`; not a locked corner) | Dlevel of `stack_bias` after `en` falls, most likely raised by the stronger enable device of the switch's pull-down (not run without it at this crossing) |
+| `pdown_vce` at a crossing | 1.884 V (limit 1.6) | ff transistors with wcs passives, hs = 1 (`doc/crossings.md`; not a locked corner) | Dlevel of `stack_bias` after `en` falls, raised by the stronger enable device of the switch's pull-down, which the burst's bit errors at the slow corners need |
 | `s11_30g` (stretch) | -1.09 dB (aim -8) | fast_hot, at 50 MHz | the 14.7 pF input DC block, which the wake-up budget limits |
 
 ## What was not run

@@ -154,7 +154,7 @@ At tt the low-power wake-up went from 20.2 to 20.6 ns (`--at hs=0`; `wakeup_vce`
 
 `mos_peak` passes 3.6 V only in bias_gen: its reference mirror NMOS reaches 3.92 V at slow_hot and 3.70 V at slow_cold over the burst, its range NMOS 3.62 V and its high-swing leg PMOS 3.69 V in the wake-up runs, the same as in the third cut to within 1 mV. In stack_bias the largest are Mcurrent's 3.46 V at slow_hot in the wake-up and Menable's gate at 3.45 V at fast_hot in pdown.
 
-`pdown_vce` is still met, but at fast_hot (hs = 1) the worst device is now Dlevel at 1.42 V, where the third cut's worst was 1.22 V in bias_gen. We think that Menable, with less drop, lets Mcurrent carry more current through Dlevel while the kicked pull-up raises the switch gate after `en` falls. The crossing runs of commit e3ca5dc (`make crossings`) then put Dlevel at 1.884 V in the pdown bench at all four ff crossings with wcs passives (hs = 1), against no pdown miss in the crossing runs of commit 8662ae0, before this attempt, the enable-edge fix and the start-up kick of bias_gen. We did not run that crossing with the third cut's 50 um Menable and the later bias_gen, so the cause is likely but not shown. Returning Menable to 50 um, or limiting the current through Dlevel after `en` falls, is the next step there.
+`pdown_vce` is still met, but at fast_hot (hs = 1) the worst device is now Dlevel at 1.42 V, where the third cut's worst was 1.22 V in bias_gen. We think that Menable, with less drop, lets Mcurrent carry more current through Dlevel while the kicked pull-up raises the switch gate after `en` falls. The crossing runs of commit e3ca5dc (`make crossings`) then put Dlevel at 1.884 V in the pdown bench at all four ff crossings with wcs passives (hs = 1), against no pdown miss in the crossing runs of commit 8662ae0, before this attempt, the enable-edge fix and the start-up kick of bias_gen. With the third cut's 50 um Menable and 20 kohm Renable put back on commit da19be9 (a scratch copy, not kept), the same crossing (ff_wcs_0c_4v0) gives a `pdown_vce` of 1.469 V at hs = 1 and runs at hs = 0 too, but the burst then has 10 and 16 bit errors at slow_cold and slow_hot (`signoff sim` of `pdown` with the crossing corners and of `burst`). We keep the 150 um Menable, because `burst` is a row at every locked corner, and list the crossing. Limiting the current through Dlevel after `en` falls is the next step there.
 
 ### Next
 

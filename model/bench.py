@@ -12,12 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.inputs import ModelError  # noqa: E402
 from model.netlist import NetlistError, instances  # noqa: E402
 from model.predict import NOISE_NOTE, predict  # noqa: E402
+# the model package puts benches/ on the path
+from measure import MeasureError, read_wrdata  # noqa: E402
 
 CORE_PORTS = ["tap_in1", "tap_in2", "tap_in3", "tap_in4", "tap_out1", "tap_out2", "tap_out3", "tap_out4",
               "vbias", "line", "supply", "vcc"]
 CAPACITORS = {"cap_cmim"}
 RESISTORS = {"rppd", "rsil", "rhigh"}
-DECKS = ["passives", "ports", "sweep", "wakeup", "noise", "reference"]
+# fixed decks in model/decks, after the generated passives deck
+DECKS = ["ports", "sweep", "wakeup", "noise", "reference"]
 
 
 class BenchError(Exception):
@@ -47,10 +50,9 @@ def fixture(root):
     core = [part for part in parts if part.model == "core"]
     if len(core) != 1:
         raise BenchError("spice/wadstack.spice must hold one core instance")
-    kept = {part.nodes[index] for part in core for index in range(len(part.nodes))}
-    ports = [node for node in CORE_PORTS if node in kept]
-    if ports != CORE_PORTS:
-        raise BenchError(f"core ports missing from the top level: {sorted(set(CORE_PORTS) - set(ports))}")
+    missing = sorted(set(CORE_PORTS) - set(core[0].nodes))
+    if missing:
+        raise BenchError(f"core ports missing from the top level: {missing}")
 
     def outer(node):
         return f"{node}_dc" if node in CORE_PORTS else node
@@ -151,19 +153,14 @@ def write_table(path, names, columns):
 
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), in the order asked."""
-    if not path.is_file():
-        raise BenchError(f"{path.name}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or len(lines[0]) != len(names):
-        raise BenchError(f"{path.name}: expected the columns {' '.join(names)}")
+    """Columns of an ngspice wrdata file, in the order asked, with the names it must carry."""
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path.name}: unparsed line ({error})") from None
-    if rows.shape[1] != len(names):
-        raise BenchError(f"{path.name}: rows of another width than its header")
-    return [rows[:, index] for index in range(len(names))]
+        table = read_wrdata(path)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if list(table) != names:
+        raise BenchError(f"{path.name}: expected the columns {' '.join(names)}")
+    return [table[name] for name in names]
 
 
 def convert(folder, passive_names):
@@ -231,7 +228,7 @@ def main():
         text, passive_names = passives_deck(root)
         (folder / "passives.sp").write_text(text)
         run_deck(folder / "passives.sp", folder)
-        for deck in DECKS[1:]:
+        for deck in DECKS:
             run_deck(root / "model/decks" / f"{deck}.sp", folder)
         convert(folder, passive_names)
         figures = predict(folder, corner)

@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from stress_probes import read_cards
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -31,29 +33,17 @@ def value(text):
     return float(number) * SUFFIXES.get((suffix or "").lower(), 1.0)
 
 
-def logical_lines(text):
-    """Lines with their + continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation before any line")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def instances(path, subckt=None):
     """Every x instance inside a subckt of the file, or of the one named."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: missing")
     found, current = [], None
-    for line in logical_lines(path.read_text()):
+    try:
+        cards = read_cards([path])
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
+    for line in cards:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -7,11 +7,35 @@ import skrf
 from model import bench
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests/cases/model/two_vectors.raw"
+RAW = """Title: two vectors
+Date: none
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	v(a)	voltage
+	2	i(vport1)	current
+Values:
+ 0	1.000000000000000e+09,0.000000000000000e+00
+	2.000000000000000e+00,-1.000000000000000e+00
+	-3.000000000000000e-02,0.000000000000000e+00
+ 1	1.000000000000000e+10,0.000000000000000e+00
+	5.000000000000000e-01,2.500000000000000e-01
+	-1.000000000000000e-02,1.000000000000000e-03
+"""
 
 
-def test_raw_file_values_and_signs():
-    vectors = bench.read_raw(CASE)
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "two_vectors.raw"
+    path.write_text(RAW)
+    return path
+
+
+def test_raw_file_values_and_signs(case):
+    vectors = bench.read_raw(case)
     assert list(vectors) == ["frequency", "v(a)", "i(vport1)"]
     assert vectors["frequency"].real.tolist() == [1e9, 1e10]
     assert vectors["v(a)"][0] == 2 - 1j
@@ -21,7 +45,7 @@ def test_raw_file_values_and_signs():
 
 @pytest.mark.parametrize("spoil", ["garble", "shorten", "missing"])
 def test_spoilt_raw_file_fails(tmp_path, spoil):
-    text = CASE.read_text()
+    text = RAW
     path = tmp_path / "spoilt.raw"
     if spoil == "garble":
         path.write_text(text.replace("5.000000000000000e-01", "5.0x0e-01"))
@@ -102,3 +126,18 @@ def test_good_deck_passes(tmp_path):
     deck.write_text("good\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nprint v(a)\n.endc\n.end\n")
     bench.run_deck(deck, tmp_path)
     assert "v(a) = 1" in (tmp_path / "good.log").read_text()
+
+
+def test_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep i_cell1_a\n -0.1 0.010\n 0.0 0.014\n 0.1 0.018\n")
+    offset, current = bench.read_columns(path, ["v-sweep", "i_cell1_a"])
+    assert offset.tolist() == [-0.1, 0.0, 0.1]
+    assert current.tolist() == [0.010, 0.014, 0.018]
+    with pytest.raises(bench.BenchError, match="expected the columns"):
+        bench.read_columns(path, ["i_cell1_a", "v-sweep"])
+    path.write_text(" v-sweep i_cell1_a\n -0.1 0.010\n 0.0 O.014\n 0.1 0.018\n")
+    with pytest.raises(bench.BenchError, match="sweep.dat"):
+        bench.read_columns(path, ["v-sweep", "i_cell1_a"])
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.read_columns(tmp_path / "none.dat", ["v-sweep", "i_cell1_a"])

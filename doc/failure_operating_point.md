@@ -54,3 +54,9 @@ Every figure below is from the run named in its row, on the extracted core with 
 The runs that converged before give the same figures. In `sparam --corner tt` the nominal S21 at 10 GHz is 11.631 dB and the bandwidth 60.08 GHz before and after (hs = 0: 10.854 dB both times), and samples 1, 2, 4, 5 and 6 agree within 0.0001 dB and 0.0002 GHz (`--samples 10` before, `--samples 9` after). All nine thd samples give figures, with a peak Vce of 1.535 to 1.555 V. For `thd --corner tt --samples 9` (nominal), `burst --corner fast_hot --samples 0` and `wakeup --corner slow_hot --samples 0 --at hs=1` we also ran each run's deck again with ngspice, in a folder of its own, with the nodesets or the off flags taken out. Each pair agrees in every printed digit: THD 2.091 and 3.925 %, peak Vce 1.5396 V and 237.8 mW for thd; 0 bit errors of 499, eye height 82.63 %, `burst_vce` 2.241 V and `mos_peak` 3.591 V for the burst; a wake-up of 19.2 ns and `wakeup_vce` 1.669 V for the wakeup, as in "stack_bias: stack devices pass 1.6 V at wake-up and shut-down", under "On the extracted core".
 
 The burst at tt now has figures and misses its rows on bit errors, `mos_peak` and `burst_vce`. These are results of the design, not faults of the simulation: `burst_vce` is the steady-burst peak of Q3 described in "stack_bias: stack devices pass 1.6 V at wake-up and shut-down", under "Cause of what still fails", and `mos_peak` is on `Mreference` of `bias_gen`. The bit errors at tt were not looked into.
+
+## The same NaN in startup and core_current
+
+After the enable-edge fix and the start-up kick of `bias_gen`, the second run of `startup` (supply up, `en` rising at 1 us) gave no figure at fast_hot: its power-down operating point ended in "timestep too small" after the same NaN (`signoff run signoff/wadstack.toml` of commit 4131f72). Its enable run now sets every npn13G2 off as well, before and after the `reset`, as `wakeup` does, and gives a current ratio of 1.0005 at fast_hot (`signoff sim signoff/wadstack.toml startup --corner fast_hot`).
+
+The core's own bench `core_current` had not measured anything since the switched supply gave the core a `supply` port: its core instance still had the old port list, and ngspice stopped with "Too few parameters for subcircuit type core". With the port added, its power-down start stalled in gmin stepping at fast_hot on the unmerged extraction for over 15 minutes, and an enabled start gave the NaN at slow_hot and fast_hot. The bench now holds `en` high, puts the core one level down as `xdut.xcore` so that `build/thermal.ctl` applies, and takes the operating point with the self-heating off. Its cell current is therefore that of devices at the ambient temperature: 12.07 to 15.99 mA over the four corners (CI run of commit ef6a72d).

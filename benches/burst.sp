@@ -35,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 * With a 2 ps step limit ngspice stops at slow_hot with "timestep too small" in Q1 during wake-up.
 tran 1p 100n 0 1p
-wrdata burst.dat v(out)
+wrdata burst.dat v(out) v(en)
 meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
 meas tran icc_after avg i(vsupply) from=95n to=100n
 let icc_after_ua = -1e6*icc_after

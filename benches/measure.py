@@ -12,7 +12,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, required=()):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -29,6 +29,9 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: {len(names)} names but rows of another width")
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
@@ -170,6 +173,52 @@ def decide_bits(time, value, bit_time, start, stop, guard, inverting=True, phase
     }
 
 
+# baseline after an enable edge
+
+def baseline(time, value, period, start, stop, step=1e-12):
+    """Mean of the value over one period centred on each instant of an even grid from start to stop."""
+    if start - period / 2 < time[0] or stop + period / 2 > time[-1]:
+        raise MeasureError(f"baseline from {start:g} to {stop:g} s needs data outside the waveform")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    grid = start + step * np.arange(int((stop - start) / step) + 1)
+    upper = np.interp(grid + period / 2, time, integral)
+    lower = np.interp(grid - period / 2, time, integral)
+    return grid, (upper - lower) / period
+
+
+def edge_figures(time, value, enable_time, period, settled_window, tolerance=0.05, step=1e-12):
+    """Largest excursion of the baseline after enable from its final level, and the settling time.
+
+    The final level is the baseline's mean over settled_window (absolute times), taken from
+    averages that lie wholly inside it. The excursion is signed, so its direction shows; the
+    settling time runs from enable until the baseline stays within tolerance of the final level.
+    """
+    first, last = settled_window
+    if not enable_time < first < last:
+        raise MeasureError("the settled window must follow enable")
+    grid, level = baseline(time, value, period, enable_time, last - period / 2, step)
+    final_level = level[grid >= first + period / 2]
+    if final_level.size == 0:
+        raise MeasureError("settled window shorter than one period")
+    deviation = level - final_level.mean()
+    worst = int(np.argmax(np.abs(deviation)))
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] == grid.size - 1:
+        raise MeasureError("baseline still moving at the end of the settled window")
+    else:
+        settle = grid[outside[-1] + 1] - enable_time
+    return {"excursion_v": float(deviation[worst]), "settle_s": float(settle),
+            "final_v": float(final_level.mean())}
+
+
+def print_edge(time, output, enable_time, period, settled_window):
+    edge = edge_figures(time, output, enable_time, period, settled_window)
+    print(f"edge_excursion_v = {edge['excursion_v']:.4g}")
+    print(f"edge_settle_ns = {edge['settle_s'] * 1e9:.4g}")
+
+
 # post scripts, run by signoff in the run folder
 
 def run_folder():
@@ -187,21 +236,35 @@ def post_thd(folder):
 
 
 def post_wakeup(folder, vlogic):
-    data = read_wrdata(folder / "wakeup.dat")
+    data = read_wrdata(folder / "wakeup.dat", ("v(out)", "v(en)"))
     enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
     settle, settled = settle_time(data["time"], data["v(out)"], enable_time, 5e9)
     print(f"settle_ns = {settle * 1e9:.4g}")
     print(f"settled_vpp = {settled:.4g}")
 
+    # baseline over one tone period; final level from 50 to 60 ns after en, as for the tone
+    print_edge(data["time"], data["v(out)"], enable_time, 200e-12, (enable_time + 50e-9, enable_time + 60e-9))
 
-def post_burst(folder, start, stop):
-    data = read_wrdata(folder / "burst.dat")
+
+def post_burst(folder, vlogic, start, stop):
+    data = read_wrdata(folder / "burst.dat", ("v(out)", "v(en)"))
     result = decide_bits(data["time"], data["v(out)"], 20e-12, start, stop, guard=0.5)
     print(f"bit_errors = {result['bit_errors']}")
     print(f"bits_judged = {result['bits']}")
     print(f"eye_height_v = {result['eye_height_v']:.4g}")
     print(f"eye_swing_v = {result['swing_v']:.4g}")
     print(f"eye_height_pct = {100 * result['eye_height_v'] / result['swing_v']:.4g}")
+
+    # baseline over one PRBS7 period; final level over the judged window
+    enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
+    print_edge(data["time"], data["v(out)"], enable_time, 127 * 20e-12, (start, stop))
+
+
+def logic_level():
+    vlogic = os.environ.get("SIGNOFF_VLOGIC")
+    if vlogic is None:
+        raise MeasureError("SIGNOFF_VLOGIC is not set")
+    return float(vlogic)
 
 
 def main(argv):
@@ -210,12 +273,9 @@ def main(argv):
         if argv[:1] == ["thd"]:
             post_thd(folder)
         elif argv[:1] == ["wakeup"]:
-            vlogic = os.environ.get("SIGNOFF_VLOGIC")
-            if vlogic is None:
-                raise MeasureError("SIGNOFF_VLOGIC is not set")
-            post_wakeup(folder, float(vlogic))
+            post_wakeup(folder, logic_level())
         elif argv[:1] == ["burst"] and len(argv) == 3:
-            post_burst(folder, float(argv[1]), float(argv[2]))
+            post_burst(folder, logic_level(), float(argv[1]), float(argv[2]))
         else:
             raise MeasureError(f"usage: measure.py thd | wakeup | burst START STOP (given {argv})")
     except MeasureError as error:

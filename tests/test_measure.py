@@ -128,3 +128,99 @@ def test_window_outside_the_data_fails():
     time, value = prbs_waveform(bits)
     with pytest.raises(measure.MeasureError):
         measure.decide_bits(time, value, 20e-12, 1e-9, 9e-9, guard=0.5)
+
+
+def waveform_of_levels(levels, delay_ps=37, offset=1.2):
+    """Each bit's level held for 20 ps, on a 1 ps grid, with 8 ps edges, delayed and offset."""
+    samples = np.arange(len(levels) * 20 + 100)
+    # integer samples, so that each PRBS7 period is exactly 2540 of them
+    index = np.clip((samples - delay_ps) // 20, 0, len(levels) - 1)
+    kernel = np.ones(8) / 8
+    return samples * 1e-12, np.convolve(np.asarray(levels)[index], kernel, mode="same") + offset
+
+
+# baseline after an enable edge
+
+ENABLE = 5e-9
+
+
+def tone_on_baseline(baseline, stop=70e-9, frequency=5e9):
+    time = np.arange(0, stop, 1e-12)
+    return time, np.sin(2 * np.pi * frequency * time) + baseline(time)
+
+
+def decaying_step(height, time_constant=3e-9):
+    return lambda time: np.where(time > ENABLE, height * np.exp(-(time - ENABLE) / time_constant), 0)
+
+
+@pytest.mark.parametrize("height", [0.3, -0.3])
+def test_edge_of_a_decaying_step(height):
+    time, value = tone_on_baseline(decaying_step(height))
+    edge = measure.edge_figures(time, value, ENABLE, 200e-12, (55e-9, 65e-9))
+    # the step's average over one period centred 0.1 ns after enable
+    assert edge["excursion_v"] == pytest.approx(height * 0.967, rel=0.01)
+    assert edge["settle_s"] == pytest.approx(3e-9 * np.log(0.3 / 0.05), abs=0.03e-9)
+    assert edge["final_v"] == pytest.approx(0, abs=1e-3)
+
+
+def pulse(height, start, stop):
+    return lambda time: np.where((time > ENABLE + start) & (time < ENABLE + stop), height, 0)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.35), (-0.35, 0.2)])
+def test_edge_takes_the_largest_excursion_and_the_last_exit(first, second):
+    one, two = pulse(first, 2e-9, 3e-9), pulse(second, 8e-9, 9e-9)
+    time, value = tone_on_baseline(lambda time: one(time) + two(time) + 0.4)
+    edge = measure.edge_figures(time, value, ENABLE, 200e-12, (55e-9, 65e-9))
+    assert edge["excursion_v"] == pytest.approx(-0.35, abs=1e-3)
+    assert edge["final_v"] == pytest.approx(0.4, abs=1e-3)
+    # inside 50 mV once the 200 ps average holds less than the share 0.05 / |second| of the pulse
+    expected = 9e-9 + 0.1e-9 - 0.2e-9 * 0.05 / abs(second)
+    assert edge["settle_s"] == pytest.approx(expected, abs=3e-12)
+
+
+def test_edge_of_prbs7_data_averaged_over_its_period():
+    bits = measure.prbs7(127 * 30)
+    time, data = waveform_of_levels(1.0 - 2.0 * bits, offset=0)
+    value = data + decaying_step(-0.4)(time)
+    edge = measure.edge_figures(time, value, ENABLE, 127 * 20e-12, (25e-9, 35e-9))
+    # the centred average of the exponential over one period lifts it by sinh(x)/x
+    half = 127 * 20e-12 / 2 / 3e-9
+    assert edge["settle_s"] == pytest.approx(3e-9 * np.log(8 * np.sinh(half) / half), abs=0.03e-9)
+    assert edge["excursion_v"] == pytest.approx(-0.4 * (1 - np.exp(-2 * half)) / (2 * half), rel=0.02)
+
+
+def test_edge_that_has_not_settled_or_lacks_data_fails():
+    time, value = tone_on_baseline(lambda time: (time > ENABLE) * time / 70e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_figures(time, value, ENABLE, 200e-12, (55e-9, 65e-9))
+    time, value = tone_on_baseline(decaying_step(0.3), stop=60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_figures(time, value, ENABLE, 200e-12, (55e-9, 65e-9))
+
+
+# post scripts
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
+
+
+def test_burst_post_prints_the_edge(tmp_path, monkeypatch, capsys):
+    bits = measure.prbs7(127 * 15)
+    time, data = waveform_of_levels(1.0 - 2.0 * bits, offset=0)
+    enable = np.where(time > ENABLE, 3.0, 0.0)
+    output = data + decaying_step(-0.4)(time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "3.0")
+    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(en)": enable})
+    assert measure.main(["burst", "25e-9", "35e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert "bit_errors = 0\n" in printed
+    # as in the PRBS7 edge test above
+    assert float(printed.split("edge_settle_ns = ")[1].split()[0]) == pytest.approx(6.33, abs=0.05)
+    assert float(printed.split("edge_excursion_v = ")[1].split()[0]) == pytest.approx(-0.27, abs=0.005)
+    # without en the edge can't be timed
+    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output})
+    assert measure.main(["burst", "25e-9", "35e-9"]) == 1

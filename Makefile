@@ -19,7 +19,8 @@ all: netlists layout
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-netlists: $(NETLISTS) build/netlist/core.spice build/extracted/gain_cell.spice build/stress.ctl build/prbs7.spice
+netlists: $(NETLISTS) build/netlist/core.spice build/extracted/gain_cell.spice build/stress.ctl build/prbs7.spice \
+	build/long_run.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -57,6 +58,12 @@ nodesets: netlists
 build/prbs7.spice: benches/prbs7.py benches/measure.py
 	@mkdir -p build
 	$(PYTHON) benches/prbs7.py $@
+
+# Bit 2257 (45.14 ns) is the first after 45 ns with a zero on both sides, so the run is exactly 72 ones;
+# the long_run bench's post names the same bit.
+build/long_run.spice: benches/prbs7.py benches/measure.py
+	@mkdir -p build
+	$(PYTHON) benches/prbs7.py $@ --bits 2500 --run-start 2257
 
 # kit PCells, one GDS each, for Magic to read
 build/devices/done: layout/devices.py

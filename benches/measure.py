@@ -173,6 +173,22 @@ def decide_bits(time, value, bit_time, start, stop, guard, inverting=True, phase
     }
 
 
+# long runs of identical bits
+
+LONG_RUN_BITS = 72
+
+
+def insert_run(bits, start, length=LONG_RUN_BITS):
+    """The bits with a run of ones inserted before index start."""
+    bits = np.asarray(bits)
+    if not 0 < start < len(bits):
+        raise MeasureError(f"run start {start} outside the {len(bits)} bits")
+    # The run's neighbours must be zeros, so that the run is exactly its length.
+    if bits[start - 1] == 1 or bits[start] == 1:
+        raise MeasureError(f"a run inserted before bit {start} would join its neighbours")
+    return np.concatenate([bits[:start], np.ones(length, dtype=bits.dtype), bits[start:]])
+
+
 # baseline after an enable edge
 
 def baseline(time, value, period, start, stop, step=1e-12):

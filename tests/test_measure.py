@@ -130,6 +130,16 @@ def test_window_outside_the_data_fails():
         measure.decide_bits(time, value, 20e-12, 1e-9, 9e-9, guard=0.5)
 
 
+# long runs of identical bits
+
+# bits 1404 and 1405 are zeros, so the run starts at 28.1 ns
+RUN_START = 1405
+
+
+def long_run_bits(count=1600):
+    return measure.insert_run(measure.prbs7(count), RUN_START)
+
+
 def waveform_of_levels(levels, delay_ps=37, offset=1.2):
     """Each bit's level held for 20 ps, on a 1 ps grid, with 8 ps edges, delayed and offset."""
     samples = np.arange(len(levels) * 20 + 100)
@@ -137,6 +147,23 @@ def waveform_of_levels(levels, delay_ps=37, offset=1.2):
     index = np.clip((samples - delay_ps) // 20, 0, len(levels) - 1)
     kernel = np.ones(8) / 8
     return samples * 1e-12, np.convolve(np.asarray(levels)[index], kernel, mode="same") + offset
+
+
+def test_inserted_run_is_exactly_72_ones():
+    bits = long_run_bits()
+    assert len(bits) == 1672
+    assert np.all(bits[RUN_START:RUN_START + 72] == 1)
+    assert bits[RUN_START - 1] == 0 and bits[RUN_START + 72] == 0
+    assert np.array_equal(bits[RUN_START + 72:], measure.prbs7(1600)[RUN_START:])
+
+
+def test_run_that_joins_its_neighbours_fails():
+    bits = measure.prbs7(1000)
+    joined = next(index for index in range(1, 1000) if bits[index - 1] == 1)
+    with pytest.raises(measure.MeasureError):
+        measure.insert_run(bits, joined)
+    with pytest.raises(measure.MeasureError):
+        measure.insert_run(bits, 1000)
 
 
 # baseline after an enable edge

@@ -124,7 +124,7 @@ def prbs7(count, seed=0x7F):
 def decide_bits(time, value, bit_time, start, stop, guard, inverting=True, phases=20):
     """Align the received waveform to PRBS7 and count bits outside the guard band.
 
-    Returns a dict with bit_errors, eye_height_v, swing_v, phase (share of a bit)
+    Returns a dict with bit_errors, eye_height_v, swing_v, middle_v, phase (share of a bit)
     and the alignment in bits. The bit count is whole periods of the window.
     """
     pattern = prbs7(127)
@@ -168,6 +168,7 @@ def decide_bits(time, value, bit_time, start, stop, guard, inverting=True, phase
         "bits": count,
         "eye_height_v": float(height),
         "swing_v": float(highs.mean() - lows.mean()),
+        "middle_v": float(middle),
         "phase": phase_index / phases,
         "shift_bits": shift,
     }
@@ -187,6 +188,45 @@ def insert_run(bits, start, length=LONG_RUN_BITS):
     if bits[start - 1] == 1 or bits[start] == 1:
         raise MeasureError(f"a run inserted before bit {start} would join its neighbours")
     return np.concatenate([bits[:start], np.ones(length, dtype=bits.dtype), bits[start:]])
+
+
+def judge_long_run(time, value, bit_time, start, sequence, run_start, run_length, after, guard,
+                   inverting=True):
+    """Judge a run of identical bits and the bits after it.
+
+    The midline and the bit phase come from the PRBS7 data from start to the run. A bit is an
+    error unless its sample lies at least guard beyond the midline on its own side. The droop is
+    the run's least distance from the midline below that of its first bit, in percent of the latter.
+    """
+    sequence = np.asarray(sequence)
+    run = sequence[run_start:run_start + run_length]
+    if run.size != run_length or np.any(run != run[0]):
+        raise MeasureError(f"the sequence holds no run of {run_length} bits at bit {run_start}")
+    indices = run_start + np.arange(run_length + after)
+    if indices[-1] >= sequence.size:
+        raise MeasureError("the sequence ends before the bits after the run")
+    eye = decide_bits(time, value, bit_time, start, run_start * bit_time, guard, inverting)
+
+    # PRBS7 fixes the samples' delay behind the source only modulo 127 bits, far longer than the driver's.
+    delay_bits = (start / bit_time + eye["phase"] - eye["shift_bits"]) % 127
+    instants = (indices + delay_bits) * bit_time
+    if instants[-1] > time[-1]:
+        raise MeasureError("the bits after the run run past the data")
+    samples = np.interp(instants, time, value)
+    low = (sequence[indices] == 1) == inverting
+    middle = eye["middle_v"]
+    errors = int(np.sum(np.where(low, samples > middle - guard, samples < middle + guard)))
+
+    # distance beyond the midline, on the run's own side
+    distance = (samples[:run_length] - middle) * (-1 if low[0] else 1)
+    if distance[0] <= 0:
+        raise MeasureError("the run's first bit lies on the wrong side of the midline")
+    return {
+        "errors": errors,
+        "bits": int(indices.size),
+        "droop_pct": float(100 * (distance[0] - distance.min()) / distance[0]),
+        "middle_v": middle,
+    }
 
 
 # baseline after an enable edge
@@ -276,6 +316,20 @@ def post_burst(folder, vlogic, start, stop):
     print_edge(data["time"], data["v(out)"], enable_time, 127 * 20e-12, (start, stop))
 
 
+def post_long_run(folder, vlogic, run_start):
+    data = read_wrdata(folder / "long_run.dat", ("v(out)", "v(en)"))
+    bit_time = 20e-12
+    sequence = insert_run(prbs7(run_start + 200), run_start)
+    # settled data from 25 ns after en to the run
+    enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
+    result = judge_long_run(data["time"], data["v(out)"], bit_time, enable_time + 25e-9, sequence,
+                            run_start, LONG_RUN_BITS, 100, guard=0.5)
+    print(f"long_run_errors = {result['errors']}")
+    print(f"long_run_bits = {result['bits']}")
+    print(f"long_run_droop_pct = {result['droop_pct']:.4g}")
+    print(f"long_run_midline_v = {result['middle_v']:.4g}")
+
+
 def logic_level():
     vlogic = os.environ.get("SIGNOFF_VLOGIC")
     if vlogic is None:
@@ -292,9 +346,11 @@ def main(argv):
             post_wakeup(folder, logic_level())
         elif argv[:1] == ["burst"] and len(argv) == 3:
             post_burst(folder, logic_level(), float(argv[1]), float(argv[2]))
+        elif argv[:1] == ["long_run"] and len(argv) == 2:
+            post_long_run(folder, logic_level(), int(argv[1]))
         else:
-            raise MeasureError(f"usage: measure.py thd | wakeup | burst START STOP (given {argv})")
-    except MeasureError as error:
+            raise MeasureError(f"usage: measure.py thd | wakeup | burst START STOP | long_run RUN_BIT (given {argv})")
+    except (MeasureError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     return 0

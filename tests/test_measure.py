@@ -149,6 +149,22 @@ def waveform_of_levels(levels, delay_ps=37, offset=1.2):
     return samples * 1e-12, np.convolve(np.asarray(levels)[index], kernel, mode="same") + offset
 
 
+def high_pass(value, time_constant, step=1e-12):
+    """First-order high-pass of a signal sampled every step, exact for steps between samples."""
+    decay = np.exp(-step / time_constant)
+    output = np.zeros_like(value)
+    # started from the signal's mean, as if it had run before
+    output[0] = value[0] - value.mean()
+    for index in range(1, value.size):
+        output[index] = decay * (output[index - 1] + value[index] - value[index - 1])
+    return output
+
+
+# settled data from 20 ns, ten time constants of the slower high-pass below after the start
+def judge(time, value, bits, inverting=True):
+    return measure.judge_long_run(time, value, 20e-12, 20e-9, bits, RUN_START, 72, 100, 0.5, inverting)
+
+
 def test_inserted_run_is_exactly_72_ones():
     bits = long_run_bits()
     assert len(bits) == 1672
@@ -164,6 +180,78 @@ def test_run_that_joins_its_neighbours_fails():
         measure.insert_run(bits, joined)
     with pytest.raises(measure.MeasureError):
         measure.insert_run(bits, 1000)
+
+
+def test_clean_long_run_has_no_errors_or_droop():
+    bits = long_run_bits()
+    time, value = waveform_of_levels(1.0 - 2.0 * bits)
+    result = judge(time, value, bits)
+    assert result["errors"] == 0
+    assert result["bits"] == 172
+    assert result["droop_pct"] == pytest.approx(0, abs=0.1)
+    assert result["middle_v"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("time_constant", [1e-9, 2e-9])
+def test_droop_through_a_first_order_high_pass(time_constant):
+    bits = long_run_bits()
+    time, value = waveform_of_levels(1.0 - 2.0 * bits, offset=0)
+    result = judge(time, high_pass(value, time_constant) + 0.7, bits)
+    # The run's first and last samples lie 71 bits apart on one exponential toward zero; the eye's
+    # midline sits off zero by the pattern's own wander, which moves the figure by up to a point.
+    expected = 100 * (1 - np.exp(-71 * 20e-12 / time_constant))
+    assert result["droop_pct"] == pytest.approx(expected, abs=1.5)
+
+
+def test_errors_in_the_run_and_after_it():
+    bits = long_run_bits()
+    levels = 1.0 - 2.0 * bits
+    # the run rises 10.5 mV a bit, so bits 48 to 71 of it lie inside the guard band
+    levels[RUN_START:RUN_START + 72] = -1 + 0.0105 * np.arange(72)
+    # flipped bits 10 and 99 after the run are judged, bit 100 is not
+    after = RUN_START + 72
+    for index in (after + 10, after + 99, after + 100):
+        levels[index] = -levels[index]
+    time, value = waveform_of_levels(levels)
+    result = judge(time, value, bits)
+    assert result["errors"] == 24 + 2
+    assert result["droop_pct"] == pytest.approx(100 * 71 * 0.0105, abs=0.5)
+
+
+@pytest.mark.parametrize("dip_bit", [20, 71])
+def test_droop_takes_the_least_distance_wherever_it_lies(dip_bit):
+    bits = long_run_bits()
+    levels = 1.0 - 2.0 * bits
+    levels[RUN_START:RUN_START + 72] = -1.0
+    levels[RUN_START + dip_bit] = -0.6
+    time, value = waveform_of_levels(levels)
+    assert judge(time, value, bits)["droop_pct"] == pytest.approx(40, abs=0.5)
+
+
+def test_run_moving_away_from_the_midline_has_no_droop():
+    bits = long_run_bits()
+    levels = 1.0 - 2.0 * bits
+    levels[RUN_START:RUN_START + 72] = -1 - 0.004 * np.arange(72)
+    time, value = waveform_of_levels(levels)
+    assert judge(time, value, bits)["droop_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_polarity_of_the_long_run():
+    bits = long_run_bits()
+    time, value = waveform_of_levels(2.0 * bits - 1.0)
+    assert judge(time, value, bits, inverting=False)["errors"] == 0
+    with pytest.raises(measure.MeasureError):
+        judge(time, value, bits, inverting=True)
+
+
+def test_long_run_without_its_run_or_its_data_fails():
+    bits = long_run_bits()
+    time, value = waveform_of_levels(1.0 - 2.0 * bits)
+    with pytest.raises(measure.MeasureError):
+        judge(time, value, measure.prbs7(1672))
+    short = time < (RUN_START + 150) * 20e-12
+    with pytest.raises(measure.MeasureError):
+        judge(time[short], value[short], bits)
 
 
 # baseline after an enable edge
@@ -251,3 +339,29 @@ def test_burst_post_prints_the_edge(tmp_path, monkeypatch, capsys):
     # without en the edge can't be timed
     write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output})
     assert measure.main(["burst", "25e-9", "35e-9"]) == 1
+
+
+def test_long_run_post_prints_its_figures(tmp_path, monkeypatch, capsys):
+    run_start = 1715
+    bits = measure.insert_run(measure.prbs7(2000), run_start)
+    time, value = waveform_of_levels(1.0 - 2.0 * bits, offset=0)
+    keep = time < 40e-9
+    enable = np.where(time > ENABLE, 3.3, 0.0)
+    write_wrdata(tmp_path / "long_run.dat", {"time": time[keep], "v(out)": value[keep], "v(en)": enable[keep]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
+    assert measure.main(["long_run", str(run_start)]) == 0
+    printed = capsys.readouterr().out
+    assert "long_run_errors = 0\n" in printed
+    assert "long_run_bits = 172\n" in printed
+    # a run that would join its neighbours is refused
+    assert measure.main(["long_run", "1707"]) == 1
+
+
+def test_long_run_post_with_a_missing_file_or_garbled_argument_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
+    assert measure.main(["long_run", "1715"]) == 1
+    assert measure.main(["long_run", "bit"]) == 1
+    monkeypatch.delenv("SIGNOFF_VLOGIC")
+    assert measure.main(["long_run", "1715"]) == 1

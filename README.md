@@ -67,7 +67,7 @@ Figures from the CI run (`.ci/run`, clean clone, empty HOME) of commit ef6a72d.
 
 The core's own row `cell_current` (the cell current of the core alone, 12 to 16 mA) gives 13.99, 12.07, 12.62 and 15.99 mA at tt, slow_cold, slow_hot and fast_hot in the same run's `signoff run signoff/core.toml`. That CI run took 23.8 minutes on 8 cores, with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose open rows are `wakeup`, `wakeup_vce` and `burst_vce` (see `signoff/pending`). Both planted circuit faults and the layout fault were caught in it.
 
-`sparam`, `noise`, `core_current` and the model's AC runs take their operating point with the npn13G2 self-heating off, because with it the enabled operating point of the extracted core can give NaN in ngspice. `sparam` and `noise` then run a second pass with every npn13G2 at its own temperature rise from the wake-up transient (`dtemp`), and print those figures with the suffix `_junction`. The power-down starts of `wakeup`, `burst` and `startup` set every npn13G2 off as the first guess of their operating point, and `sparam` and `thd` start from a stored enabled operating point (`benches/nodeset_enabled.spice`, made by `make nodesets`); `doc/failure_operating_point.md` gives the cause. The S11 stretch row is set by the input DC block below 1 GHz.
+`sparam`, `noise`, `core_current` and the model's AC runs take their operating point with the npn13G2 self-heating off, because with it the enabled operating point of the extracted core can give NaN in ngspice. `sparam` and `noise` then run a second pass with every npn13G2 at its own temperature rise from the wake-up transient (`dtemp`), and print those figures with the suffix `_junction`. The power-down starts of `wakeup`, `burst` and `startup` set every npn13G2 off as the first guess of their operating point, and `sparam` and `thd` start from a stored enabled operating point (`benches/nodeset_enabled.spice`, made by `make nodesets`); `long_run` does both, its tone search from the enabled operating point and its burst from power-down; `doc/failure_operating_point.md` gives the cause. The S11 stretch row is set by the input DC block below 1 GHz.
 
 ## The model
 

@@ -362,6 +362,8 @@ def test_long_run_post_with_a_missing_file_or_garbled_argument_fails(tmp_path, m
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
     assert measure.main(["long_run", "1715"]) == 1
+    (tmp_path / "long_run.dat").write_text((CASES / "wrdata_garbled.dat").read_text())
+    assert measure.main(["long_run", "1715"]) == 1
     assert measure.main(["long_run", "bit"]) == 1
     monkeypatch.delenv("SIGNOFF_VLOGIC")
     assert measure.main(["long_run", "1715"]) == 1

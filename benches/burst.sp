@@ -1,5 +1,6 @@
 wadstack 50 Gb/s PRBS7 burst from power-down to power-down
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/stress.save
 .include build/prbs7.spice
 .param hs=1 data_amplitude=0.53
@@ -21,9 +22,9 @@ rhs hs_source hs 50
 * data from 50 ohm, 50 ohm load
 rdata data in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
-.save v(out) v(en) i(vsupply)
+.save v(out) v(en) i(vsupply) v(xeam.rail)
 
 * Every npn13G2 starts the operating point off, as it is in power-down. From ngspice's own first
 * guess, each junction at its critical voltage, the self-heating gives NaN and the operating point
@@ -35,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 * With a 2 ps step limit ngspice stops at slow_hot with "timestep too small" in Q1 during wake-up.
 tran 1p 100n 0 1p
-wrdata burst.dat v(out)
+wrdata burst.dat v(out) v(en) v(xeam.rail)
 meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
 meas tran icc_after avg i(vsupply) from=95n to=100n
 let icc_after_ua = -1e6*icc_after

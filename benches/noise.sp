@@ -1,5 +1,6 @@
 wadstack output noise and noise figure
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .param hs=1
 
 * supply through the bench feed
@@ -20,7 +21,7 @@ rhs hs_source hs 50
 vsource source 0 dc 0 ac 1
 rsource source in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 .control
 tran 20p 40n

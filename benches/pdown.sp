@@ -1,5 +1,6 @@
 wadstack power-down current after enable falls
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/stress.save
 .param hs=1
 * The driver is enabled from the start, with 1 Tohm shunts: with the switched supply off, or
@@ -20,9 +21,9 @@ rhs hs_source hs 50
 * quiet 50 ohm source and load
 rsource in 0 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
-.save v(out) i(vsupply)
+.save v(out) i(vsupply) v(xeam.rail)
 
 .control
 tran 100p 10.06u 0 5n
@@ -32,6 +33,12 @@ echo "icc_on_ma = $&icc_on_ma"
 meas tran icc_off avg i(vsupply) from=5.06u to=10.06u
 let icc_ua = -1e6*icc_off
 echo "icc_ua = $&icc_ua"
+
+* the EAM's rail is off in power-down, so it must feed nothing into out
+let rail_current = (v(xeam.rail) - v(out))/50
+meas tran irail_off avg rail_current from=5.06u to=10.06u
+let irail_off_ua = 1e6*irail_off
+echo "irail_off_ua = $&irail_off_ua"
 let stress_window = time ge 0
 .endc
 .include build/stress.ctl

@@ -1,5 +1,6 @@
 wadstack 1 GHz tone at one input level, for the largest input that keeps every npn13G2 under 1.6 V
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/stress.save
 .param level=0.5
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -19,7 +20,7 @@ rhs hs_source hs 50
 vtone tone 0 dc 0 sin(0 {level} 1g 25n)
 rtone tone in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 .save v(out) v(vcc) v(supply) i(vsupply)
 

@@ -1,5 +1,6 @@
 wadstack bias start-up from a slow supply ramp and from enable
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .param hs=1 ramp=1
 * The 1 Tohm shunts and every npn13G2 off at the start let the power-down operating point of the
 * second run converge with the switched supply, as in the wakeup bench.
@@ -18,7 +19,7 @@ rhs hs_source hs 50
 * quiet 50 ohm source and load
 rsource in 0 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 .save i(vsupply) v(vcc)
 

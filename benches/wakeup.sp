@@ -1,5 +1,6 @@
 wadstack wake-up with a 5 GHz tone, then a range change
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/stress.save
 .param hs=1 amplitude={0.28*(1 + hs)}
 * The 1 Tohm shunts let the power-down operating point converge with the switched supply.
@@ -20,9 +21,9 @@ rhs hs_source hs 50
 vtone tone 0 dc 0 sin(0 {amplitude} 5g)
 rtone tone in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
-.save v(out) v(en) v(hs_source) i(vsupply)
+.save v(out) v(en) v(hs_source) i(vsupply) v(xeam.rail)
 
 * Every npn13G2 starts the operating point off, as it is in power-down. From ngspice's own first
 * guess, each junction at its critical voltage, the self-heating gives NaN and the operating point
@@ -49,7 +50,7 @@ reset
 tran 5p 100n 0 5p
 meas tran settled_vpp_deck pp v(out) from=55n to=65n
 meas tran icc_settled_ma avg i(vsupply) from=55n to=65n
-wrdata wakeup.dat v(out) v(en)
+wrdata wakeup.dat v(out) v(en) v(xeam.rail)
 let stress_window = time ge 0
 .endc
 .include build/stress.ctl

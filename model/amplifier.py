@@ -10,6 +10,8 @@ from skrf.circuit import Circuit
 
 from model import lines
 from model.inputs import ModelError, ModelInputError, on_grid, touchstone
+from model.netlist import value
+from stress_probes import read_cards
 
 Z0 = 50.0
 GROUND = "gnd"
@@ -23,8 +25,8 @@ FEED_NODE = "vcc"
 FEED_RESISTANCE = 0.2
 FEED_INDUCTANCE = 0.5e-9
 
-# cwire_vbias of wire_loads
-WIRE_CAPACITANCE = 20e-15
+# kit devices with a substrate terminal, measured as two-ports where neither end is on gnd
+TWO_PORT_MODELS = {"cap_rfcmim"}
 
 # S11 from 50 MHz, and a 1 GHz tone's harmonics to the tenth
 BAND = (50e6, 100e9)
@@ -67,6 +69,11 @@ class Driver:
                 nodes[name].append((network, index))
 
         for element in self.elements:
+            if element.two_port is not None:
+                network = element.two_port(frequency)
+                network.name = element.name
+                attach(network, element.node_a, element.node_b)
+                continue
             impedance = element.impedance(frequency)
             node_a, node_b = element.node_a, element.node_b
             if node_a == GROUND:
@@ -153,13 +160,43 @@ def load_driver(folder, netlist_path, instances):
                 raise ModelInputError(f"{netlist_path}: more than one core instance")
             core_nodes = [instance.nodes[core_ports.index(name)] for name in CORE_PORTS]
         elif instance.model == "wire_loads":
-            elements.append(lines.capacitor(f"{instance.name}_vbias", instance.nodes[0], WIRE_CAPACITANCE, GROUND))
+            elements += wire_capacitors(instance, Path(netlist_path).with_name("wire_loads.spice"))
+        elif instance.model in TWO_PORT_MODELS and GROUND not in instance.nodes[:2]:
+            path = folder / "passives" / f"{instance.name}.s2p"
+            elements.append(lines.measured_two_port(instance, touchstone(path, 2), path))
         else:
             path = folder / "passives" / f"{instance.name}.s1p"
             elements.append(lines.measured(instance, touchstone(path, 1), path))
     if core_nodes is None:
         raise ModelInputError(f"{netlist_path}: no core instance")
     return Driver(elements, core, core_nodes, core_path)
+
+
+def wire_capacitors(instance, path):
+    """The estimated capacitors of wire_loads, each on the instance's node for its port."""
+    if not Path(path).is_file():
+        raise ModelInputError(f"{path}: missing")
+    ports = subckt_ports(path, "wire_loads")
+    if len(ports) != len(instance.nodes):
+        raise ModelInputError(f"{path}: wire_loads has {len(ports)} ports, {instance.name} {len(instance.nodes)} nodes")
+    mapping = dict(zip(ports, instance.nodes))
+    elements, inside = [], False
+    for card in read_cards([path]):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == "wire_loads"
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            if not keyword.startswith("c") or len(words) != 4 or words[2] != "gnd":
+                raise ModelInputError(f"{path}: only capacitors to gnd are modelled in wire_loads: {card}")
+            if words[1] not in mapping:
+                raise ModelInputError(f"{path}: {words[0]} is not on a port of wire_loads")
+            elements.append(lines.capacitor(f"{instance.name}_{words[0]}", mapping[words[1]], value(words[3]), GROUND))
+    if not elements:
+        raise ModelInputError(f"{path}: no capacitors in wire_loads")
+    return elements
 
 
 def covers(network, start, stop, path):

@@ -1,4 +1,4 @@
-"""Lumped line elements: inductor_q and the kit devices' measured impedances."""
+"""Lumped line elements: inductor_q and the kit devices' measured impedances and two-ports."""
 
 from dataclasses import dataclass
 from typing import Callable
@@ -17,7 +17,8 @@ class Element:
     name: str
     node_a: str
     node_b: str
-    impedance: Callable[[skrf.Frequency], np.ndarray]
+    impedance: Callable[[skrf.Frequency], np.ndarray] = None
+    two_port: Callable[[skrf.Frequency], skrf.Network] = None
 
 
 def inductor_impedance(frequency_hz, inductance, f1, f2, quality=QUALITY):
@@ -43,6 +44,12 @@ def measured(instance, one_port, path):
     """A kit device as its measured one-port, placed between its first two nodes."""
     return Element(instance.name, instance.nodes[0], instance.nodes[1],
                    lambda frequency: on_grid(one_port, frequency, path).z[:, 0, 0])
+
+
+def measured_two_port(instance, two_port, path):
+    """A kit device with a third terminal on gnd, as its measured two-port between its first two nodes."""
+    return Element(instance.name, instance.nodes[0], instance.nodes[1],
+                   two_port=lambda frequency: on_grid(two_port, frequency, path))
 
 
 def capacitor(name, node, capacitance, ground):

@@ -7,7 +7,10 @@
 .subckt wadstack in out vcc gnd en hs
 
 * input DC block, 2 x 7.35 pF
-xcin in in_dc cap_cmim w=70u l=70u m=2
+* Each plate hides about 30 fF to substrate on its bottom plate, which faces the line. Three
+* plates or more cost the bandwidth at slow_hot, and the block recharges through 100 ohm
+* whenever vbias rises.
+xcin in in_dc gnd cap_rfcmim w=70u l=70u m=2
 
 * input line
 xlin0 in_dc tap_in1 inductor_q inductance=113.5p f1=10g f2=35g
@@ -31,6 +34,8 @@ xlout3 tap_out3 tap_out4 inductor_q inductance=227p f1=10g f2=35g
 xlout4 tap_out4 line inductor_q inductance=113.5p f1=10g f2=35g
 
 * line padding to 91 fF a section with the cell and its wiring
+* These plates stay cap_cmim: the kit's RF model starts at 7 um plates, and their bottom plate
+* sits on gnd, where the substrate parasitic of cap_rfcmim has nothing across it.
 xpad_in1 tap_in1 gnd cap_cmim w=5.4u l=5.4u m=1
 xpad_in2 tap_in2 gnd cap_cmim w=5.4u l=5.4u m=1
 xpad_in3 tap_in3 gnd cap_cmim w=5.4u l=5.4u m=1
@@ -45,8 +50,10 @@ xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
 xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
 xrfeed feed supply gnd rsil w=20u l=11.58u m=1 b=0
 
-* output DC block, 4 x 7.35 pF
-xcout line out cap_cmim w=70u l=70u m=4
+* DC-coupled output
+* The pad and the line node's wiring would load the line's end as one lumped capacitance; the
+* 100 pH makes them a pi section, which keeps 43 GHz at slow_hot where the plain node gives 27 GHz.
+xlout_pad line out inductor_q inductance=100p f1=10g f2=35g
 
 * damped vcc decoupling, 28 x 7.35 pF
 * The 3 ohm in series damps the bench feed's 0.5 nH near 1 GHz.
@@ -60,7 +67,7 @@ xcdec_supply supply_decouple gnd cap_cmim w=70u l=70u m=14
 * cells and bias
 xcore tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 line va vb vbias vcc supply gnd en hs core
 
-* estimated wiring
-xwires vbias gnd wire_loads
+* estimated wiring and the output pad
+xwires vbias out gnd wire_loads
 
 .ends wadstack

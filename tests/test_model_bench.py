@@ -98,7 +98,7 @@ def _only_ports(reader):
 def test_fixture_keeps_dc_paths_and_frees_the_ports():
     text = bench.fixture(ROOT)
     lines = text.splitlines()
-    assert not any("cap_cmim" in line for line in lines)
+    assert not any("cap_cmim" in line or "cap_rfcmim" in line for line in lines)
     for port in bench.CORE_PORTS:
         assert any(line.split()[:2] == [f"lchoke_{port}", port] for line in lines)
     assert any(line.startswith("xrterm_in in_end vbias_dc ") for line in lines)

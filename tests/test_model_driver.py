@@ -20,9 +20,8 @@ def lossless(items):
     return items
 
 
-# ideal kit devices: DC blocks and decoupling large, terminations exact, pads for 50 ohm lines
+# ideal kit devices: DC block and decoupling large, terminations exact, pads for 50 ohm lines
 PASSIVES = {
-    "xcin": ("capacitor", 1e-9), "xcout": ("capacitor", 1e-9),
     "xrterm_in": ("resistor", 50.0), "xrterm_out": ("resistor", 50.0),
     **{f"xpad_in{k}": ("capacitor", 91e-15) for k in range(1, CELLS + 1)},
     **{f"xpad_out{k}": ("capacitor", 91e-15) for k in range(1, CELLS + 1)},
@@ -41,6 +40,10 @@ def synthetic_folder(folder, transconductance=(0.04,) * CELLS, coupling=0.0):
         impedance = value + 0j * omega if kind == "resistor" else 1 / (1j * omega * value)
         skrf.Network(frequency=frequency, z=impedance[:, None, None]).write_touchstone(
             str(folder / "passives" / name))
+    # the input DC block as a two-port: 1 nF in series, 1 Mohm from its second node to gnd
+    series, shunt = 1 / (1j * omega * 1e-9), 1e6 + 0j * omega
+    block = np.stack([np.stack([series + shunt, shunt], axis=-1), np.stack([shunt, shunt], axis=-1)], axis=1)
+    skrf.Network(frequency=frequency, z=block).write_touchstone(str(folder / "passives" / "xcin"))
 
     admittance = np.zeros((len(omega), 12, 12), dtype=complex)
     for k, gm in enumerate(transconductance):
@@ -145,7 +148,7 @@ def test_missing_temperature_fails(folder, netlist, monkeypatch):
         predict.predict(folder, "tt")
 
 
-INPUTS = ["core.s12p", "passives/xrterm_out.s1p", "sweep.txt", "wakeup.txt", "noise.txt", "reference.s2p"]
+INPUTS = ["core.s12p", "passives/xrterm_out.s1p", "passives/xcin.s2p", "sweep.txt", "wakeup.txt", "noise.txt", "reference.s2p"]
 
 
 @pytest.mark.parametrize("name", INPUTS)

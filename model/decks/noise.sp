@@ -2,6 +2,7 @@ wadstack output noise for the model
 .include header.spice
 .include cells.spice
 .include wadstack.spice
+.include benches/eam_load.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
@@ -20,7 +21,7 @@ rhs hs_source hs 50
 vsource source 0 dc 0 ac 1
 rsource source in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 .include build/thermal.ctl
 .control

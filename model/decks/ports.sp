@@ -2,6 +2,7 @@ wadstack core at its operating point, as a 12-port for the model
 .include header.spice
 .include cells.spice
 .include fixture.spice
+.include benches/eam_load.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
@@ -43,7 +44,8 @@ cblock11 port11 supply 1
 cblock12 port12 vcc 1
 
 xdut tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 vbias line supply vcc
-+ vcc_feed offset 0 en hs core_fixture
++ vcc_feed offset 0 en hs out core_fixture
+xeam out en_source supply 0 eam_load
 voffset offset 0 dc 0
 
 * The operating point is taken with every npn13G2's self-heating off, as in the sparam bench.

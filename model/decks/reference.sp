@@ -18,7 +18,8 @@ rhs hs_source hs 50
 
 * 50 ohm ports
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
-vport2 out 0 dc 0 ac 0 portnum 2 z0 50
+* The port stands for the EAM and its termination, whose rail sits at vdd when enabled.
+vport2 out 0 dc {vdd} ac 0 portnum 2 z0 50
 
 xdut in out vcc 0 en hs wadstack
 

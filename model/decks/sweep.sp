@@ -2,6 +2,7 @@ wadstack core's static transfer, the four taps moved together about their operat
 .include header.spice
 .include cells.spice
 .include fixture.spice
+.include benches/eam_load.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
@@ -19,7 +20,8 @@ rhs hs_source hs 50
 voffset offset 0 dc 0
 
 xdut tap_in1 tap_in2 tap_in3 tap_in4 tap_out1 tap_out2 tap_out3 tap_out4 vbias line supply vcc
-+ vcc_feed offset 0 en hs core_fixture
++ vcc_feed offset 0 en hs out core_fixture
+xeam out en_source supply 0 eam_load
 
 .include build/thermal.ctl
 .control

@@ -2,6 +2,7 @@ wadstack cells' current step as en rises
 .include header.spice
 .include cells.spice
 .include wadstack.spice
+.include benches/eam_load.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}
@@ -19,7 +20,7 @@ rhs hs_source hs 50
 * quiet 50 ohm source and load
 rsource in 0 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 * every npn13G2 starts the operating point off, as in the wakeup bench
 .include build/npn_off.ctl

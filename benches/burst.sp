@@ -41,6 +41,11 @@ meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
 meas tran icc_after avg i(vsupply) from=95n to=100n
 let icc_after_ua = -1e6*icc_after
 echo "icc_after_ua = $&icc_after_ua"
+
+* voltage across the EAM and its termination, out less the rail, over the whole run
+let eam_v = v(out) - v(xeam.rail)
+meas tran eam_max_v max eam_v
+meas tran eam_min_v min eam_v
 let stress_window = time ge 0
 .endc
 .include build/stress.ctl

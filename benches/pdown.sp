@@ -39,6 +39,11 @@ let rail_current = (v(xeam.rail) - v(out))/50
 meas tran irail_off avg rail_current from=5.06u to=10.06u
 let irail_off_ua = 1e6*irail_off
 echo "irail_off_ua = $&irail_off_ua"
+
+* voltage across the EAM and its termination, out less the rail, over the whole run
+let eam_v = v(out) - v(xeam.rail)
+meas tran eam_max_v max eam_v
+meas tran eam_min_v min eam_v
 let stress_window = time ge 0
 .endc
 .include build/stress.ctl

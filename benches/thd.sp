@@ -28,9 +28,6 @@ xeam out en_source supply 0 eam_load
 
 .save v(out) v(vcc) v(supply) i(vsupply) v(xeam.rail)
 
-* The EAM's rail feeds part of the stack current through out, so the driver's current and power
-* count it with the supply's.
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,17 +49,16 @@ end
 echo "vout_hs_vpp = $&swing"
 echo "tone_hs_v = $&level"
 set level_hs = $&level
-let rail_current = (v(xeam.rail) - v(out))/50
-let rail_power = v(xeam.rail)*rail_current
 meas tran icc_hs avg i(vsupply) from=29n to=33n
+set icc_hs = $&icc_hs
+let power_hs_mw = -1000*icc_hs*mean(v(supply))
+echo "power_hs_mw = $&power_hs_mw"
+
+* the share of the supply current that reaches the line through the EAM's termination
+let rail_current = (v(xeam.rail) - v(out))/50
 meas tran irail_hs avg rail_current from=29n to=33n
-meas tran prail_hs avg rail_power from=29n to=33n
-let idriver_hs = irail_hs - icc_hs
-set idriver_hs = $&idriver_hs
 let irail_hs_ma = 1000*irail_hs
 echo "irail_hs_ma = $&irail_hs_ma"
-let power_hs_mw = 1000*(prail_hs - icc_hs*mean(v(supply)))
-echo "power_hs_mw = $&power_hs_mw"
 meas tran vcc_low min v(vcc) from=29n to=33n
 meas tran vcc_high max v(vcc) from=29n to=33n
 let vcc_ripple_mv = 1000*(vcc_high - vcc_low)
@@ -111,10 +107,8 @@ while pass < 7
 end
 echo "vout_lp_vpp = $&swing"
 echo "tone_lp_v = $&level"
-let rail_current = (v(xeam.rail) - v(out))/50
 meas tran icc_lp avg i(vsupply) from=29n to=33n
-meas tran irail_lp avg rail_current from=29n to=33n
-let lp_ratio_pct = 100*(irail_lp - icc_lp)/$idriver_hs
+let lp_ratio_pct = 100*icc_lp/$icc_hs
 echo "lp_ratio_pct = $&lp_ratio_pct"
 wrdata tone_lp.dat v(out)
 let stress_window = time ge 29e-9

@@ -51,6 +51,11 @@ tran 5p 100n 0 5p
 meas tran settled_vpp_deck pp v(out) from=55n to=65n
 meas tran icc_settled_ma avg i(vsupply) from=55n to=65n
 wrdata wakeup.dat v(out) v(en) v(xeam.rail)
+
+* voltage across the EAM and its termination, out less the rail, over the whole run
+let eam_v = v(out) - v(xeam.rail)
+meas tran eam_max_v max eam_v
+meas tran eam_min_v min eam_v
 let stress_window = time ge 0
 .endc
 .include build/stress.ctl

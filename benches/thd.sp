@@ -1,5 +1,6 @@
 wadstack 1 GHz tone, swing, distortion and stress
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/stress.save
 * The 1 Tohm shunts and en high at the start let the operating point converge with the
 * switched supply: without them the npn13G2 self-heating gives NaN at tt.
@@ -23,9 +24,9 @@ rhs hs_source hs 50
 vtone tone 0 dc 0 sin(0 0 1g 25n)
 rtone tone in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
-.save v(out) v(vcc) v(supply) i(vsupply)
+.save v(out) v(vcc) v(supply) i(vsupply) v(xeam.rail)
 
 .control
 set wr_singlescale
@@ -52,6 +53,12 @@ meas tran icc_hs avg i(vsupply) from=29n to=33n
 set icc_hs = $&icc_hs
 let power_hs_mw = -1000*icc_hs*mean(v(supply))
 echo "power_hs_mw = $&power_hs_mw"
+
+* the share of the supply current that reaches the line through the EAM's termination
+let rail_current = (v(xeam.rail) - v(out))/50
+meas tran irail_hs avg rail_current from=29n to=33n
+let irail_hs_ma = 1000*irail_hs
+echo "irail_hs_ma = $&irail_hs_ma"
 meas tran vcc_low min v(vcc) from=29n to=33n
 meas tran vcc_high max v(vcc) from=29n to=33n
 let vcc_ripple_mv = 1000*(vcc_high - vcc_low)

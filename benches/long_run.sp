@@ -1,5 +1,6 @@
 wadstack 50 Gb/s PRBS7 with a run of 72 ones after wake-up, at the EMF that gives 2.0 Vpp
 .include spice/wadstack.spice
+.include benches/eam_load.spice
 .include build/long_run.spice
 .param hs=1 data_amplitude=0 en_start=1
 * The tone search takes thd's options and the burst takes burst's (set again after reset): the
@@ -21,11 +22,11 @@ ren en_source en 50
 vhs hs_source 0 {hs*vlogic}
 rhs hs_source hs 50
 
-* 1 GHz tone in series with the data, from 50 ohm, 50 ohm load
+* 1 GHz tone in series with the data, from 50 ohm, into the EAM's switched termination
 vtone tone data dc 0 sin(0 0 1g 25n)
 rdata tone in 50
 xdut in out vcc 0 en hs wadstack
-rload out 0 50
+xeam out en_source supply 0 eam_load
 
 .save v(out) v(en) v(data)
 

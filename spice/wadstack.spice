@@ -46,9 +46,10 @@ xpad_out3 tap_out3 gnd cap_cmim w=6.3u l=6.3u m=1
 xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
 
 * choke and feed
-* The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V.
+* The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V. It is 5.4 ohm, not
+* 4.5, because the EAM's termination now feeds the line too and would lift it by 35 mV.
 xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
-xrfeed feed supply gnd rsil w=20u l=11.58u m=1 b=0
+xrfeed feed supply gnd rsil w=20u l=13.9u m=1 b=0
 
 * DC-coupled output
 * The pad and the line node's wiring would load the line's end as one lumped capacitance; the

@@ -31,7 +31,7 @@ The output block is gone: `out` is the collector line's end through a 100 pH sec
 
 A termination rail that stays up through power-down was tried first, in a copy of `pdown` at fast_hot, 85 C, 4.0 V, hs = 1, with 50 ohm to a constant 3.45 V. It held the line at 3.39 V with no stack current, the ladder drew 1.11 mA from the rail, and Q1 of the fourth cell rested at 1.86 V collector to emitter. The benches therefore return the termination to the supply through the module's switch, which follows `en` and is open in power-down. A first model of that switch pulled the rail to 0 V in power-down. The supply's 2 Mohm hold resistor in `stack_bias` then drained into the rail, and the power-down current at fast_hot rose from 19.38 to 20.19 uA. With the switch open in power-down it is 19.32 uA.
 
-The rail's termination feeds about 8 mA of the stack current through `out` (`thd` at slow_hot: 8.07 mA). That lifted the line by about 35 mV and the peak Vce at 2.0 Vpp from 1.563 to 1.584 V at slow_hot, so the feed resistor went from 4.5 to 5.4 ohm to put the line back.
+The rail's termination feeds about 8 mA of the stack current through `out` (`thd` at slow_hot: 8.07 mA). That lifted the line by about 35 mV and the peak Vce at 2.0 Vpp from 1.563 to 1.584 V at slow_hot, so the feed resistor went from 4.5 to 5.4 ohm to put the line back. The peak is then 1.578 V at slow_hot and 1.550 V at slow_cold (`thd`), still above the old 1.563 V at slow_hot, so the rest of the rise comes from the stack's shares with the block gone, which we did not trace further.
 
 ## Results
 

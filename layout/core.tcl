@@ -658,6 +658,8 @@ proc draw_bias_gen_body {} {
     }
     mos pmos 2 0.5 1 rail rail rail
     well_tie rail
+    # start-up kick of the mirror gate, into disable
+    mos pmos 8 0.5 1 mirror_gate disable replica_gate
     mos pmos 0.45 1 1 rail mirror_gate enable_gate
     mos pmos 30 0.45 3 rail high_leg range_low
     # a tie's rail rise on each side of the enable_gate rise, which kicked the node beside it

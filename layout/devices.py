@@ -55,6 +55,7 @@ DEVICES = dict([
     mos("pmos", 100, 0.45, 10),
     mos("pmos", 40, 0.45, 4),
     mos("pmos", 10, 0.5),
+    mos("pmos", 8, 0.5),
     mos("pmos", 0.45, 1),
     mos("pmos", 1.8, 0.5),
     mos("pmos", 2, 0.5),

@@ -158,6 +158,12 @@ C {devices/lab_pin.sym} 400 2410 0 0 {name=l142 sig_type=std_logic lab=enable_ga
 C {devices/lab_pin.sym} 440 2380 0 1 {name=l143 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 440 2410 0 1 {name=l144 sig_type=std_logic lab=rail}
 T {parks high_leg at the rail, so it does not rise into the mirror gate at en; as small as Mpark, since enabled it leaks into the low-power leg} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2410 0 0 {name=Mmirror_kick spiceprefix=X model=sg13_hv_pmos w=8e-6 l=0.5e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 860 2440 0 1 {name=l145 sig_type=std_logic lab=disable}
+C {devices/lab_pin.sym} 820 2410 0 0 {name=l146 sig_type=std_logic lab=replica_gate}
+C {devices/lab_pin.sym} 860 2380 0 1 {name=l147 sig_type=std_logic lab=mirror_gate}
+C {devices/lab_pin.sym} 860 2410 0 1 {name=l148 sig_type=std_logic lab=rail}
+T {start-up kick of the mirror gate, which it holds a threshold above replica_gate until that rises; drain on disable, so it passes nothing in power-down} 880 2340 0 0 0.2 0.2 {}
 T {replica of Q1} 0 2640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2760 0 0 {name=Mlevel spiceprefix=X model=sg13_hv_nmos w=50e-6 l=0.45e-6 ng=5 m=1}
 C {devices/lab_pin.sym} 20 2730 0 1 {name=l85 sig_type=std_logic lab=replica_gate}

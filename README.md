@@ -18,7 +18,7 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
 |---|---|---|---|
 | `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 8) stacked, 16.4 ohm rppd degeneration, 100 ohm rppd base feeds with 85 fF and 12 fF MIM on the upper bases |
 | `stack_bias` | xschem leaf | `vcc supply line gnd en vbias va vb` | two stacked HV PMOS (6.6 mm each) that switch vcc onto `supply`, closed by `vbias` once the stack current flows and opened at once by `en`'s fall; a ladder hung from the line, never cut, that holds the upper bases at their shares of the stack |
-| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rppd and rhigh emitter resistor holds the cell current over temperature and the resistor corners, and a follower that drives `vbias`, whose gate a start-up kick lifts as the reference comes up; its `iref` output is unused since the third cut of `stack_bias` |
+| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rppd and rhigh emitter resistor holds the cell current over temperature and the resistor corners, and a follower that drives `vbias`, whose gate a start-up kick lifts as the reference comes up, while a second kick pulls the mirror on as `en` rises; its `iref` output is unused since the third cut of `stack_bias` |
 | `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the rppd terminations, the choke and feed resistor fed from the switched `supply`, the DC blocks, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
 
 The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's. The four cells and both bias blocks form the drawn `core` (`spice/core.spice`), and every bench simulates its extraction; `spice/wire_loads.spice` keeps only the wire from the core's `vbias` port to the input line's termination, which is not drawn. The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.

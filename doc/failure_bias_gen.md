@@ -119,3 +119,55 @@ In the layout Mkick stands beside Mreference. A first layout put it beside the f
 At slow_hot the same command gives, after the change, a settle_ns of 18.0 and 20.4 (hs = 1 and 0), mos_peak_v of 3.461 and 3.429 V and a settled supply current of 55.00 and 28.70 mA; we did not rerun slow_hot at b28d900. `signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.38 and 19.36 uA in power-down (hs = 1 and 0) and a mos_peak_v of 3.448 V. The same deck at hs = 1 with Mkick taken out of the extraction gives 19.37 uA, so Mkick adds 0.01 uA. At tt the wake-up takes 15.2 and 17.6 ns (hs = 1 and 0), with mos_peak_v of 3.331 and 3.281 V; there the row `wakeup_vce` is missed at hs = 1 (1.667 V), which we did not compare with b28d900. We did not run `wakeup` at fast_hot or the core's own current row.
 
 The row `wakeup` at slow_cold, hs = 0, is still missed by 1.8 ns, and at slow_hot, hs = 0, by 0.4 ns. What remains is the climb of `replica_gate` from the kick's let-go point, which Mlow's current sets, and the fall of `mirror_gate`, which 100 uA sets.
+
+## Late mirror after `en` rises
+
+### What was seen
+
+With Mkick the low-power wake-up still took 21.8 ns at slow_cold and 20.4 ns at slow_hot. We reran the `wakeup` deck at slow_cold, hs = 0, on the extracted core of commit cef98f6, in a copy that writes the nodes of bias_gen. Times are from the `en` edge.
+
+| Node, slow_cold, hs = 0 | Before |
+|---|---|
+| `reference_gate` at 2.0 V | 4.6 ns |
+| mirror gate a PMOS threshold under the rail (2.0 V) | 8.2 ns |
+| `replica_gate` at 1.0 V, Mkick's let-go point | 8.0 ns |
+| `replica_gate` at 1.8 V | 14.0 ns |
+| `vbias` at 0.8 V, where the cells begin to conduct | 15.9 ns |
+| `vbias` at 0.97 V, within 1 dB | 21.8 ns |
+
+The mirror gate does not move until the reference conducts, about 3 ns after `en`, and then falls from the rail at about 0.2 V/ns on the reference's 100 uA. Mlow passes nothing until the gate is a threshold under the rail, so `replica_gate` waits at Mkick's let-go point for about 4 ns. Once the cells conduct, `vbias` still takes about 6 ns for its last 0.2 V: the follower charges about 40 pF (`Cvbias`, the input DC block through the termination, and the gate of `Mcurrent` in stack_bias) with a time constant of about 4 ns.
+
+### Attempts
+
+All three were probed in copies of the same deck, with the changed devices written into a copy of the same extraction (so without their own wiring), at hs = 0.
+
+1. A stronger kick of the follower's gate. Mkick (10 um) took its gate from a new node, pulled up from the rail by a 0.45/1 um PMOS while `disable` is low and pulled down by a 10 um NMOS on `vbias`, so that it held `replica_gate` near the rail less a threshold until the cells began to conduct. The wake-up took 19.0 ns at slow_cold and 17.4 ns at slow_hot, but the follower's current pulled the rail down by 0.45 V, which held the mirror gate above the rail and off for longer. At fast_hot the peak Vce of the wake-up rose from 1.564 V (the CI run of ef6a72d) to 1.608 V, over the 1.6 V limit, and the pull-up draws about 35 uA from the rail whenever the driver is on. With the mirror kick below added, slow_cold took 15.6 ns; we did not run that pair at any other corner, and dropped it for the Vce at fast_hot, the static current and its four devices.
+2. A kick of the mirror gate: an HV PMOS of 2/0.5 um from the mirror gate to `disable`, with its gate on `replica_gate`. The wake-up took 18.2 ns at slow_cold and 11.8 ns at fast_hot, where the peak Vce was 1.561 V. The mirror gate still took 4 ns to reach 2.0 V: the device was too small to pull it past the mirror's threshold while `replica_gate` was near gnd.
+3. The same PMOS at 8/0.5 um, which we kept: 17.4 ns at slow_cold, 16.4 ns at slow_hot and 11.0 ns at fast_hot, with a peak Vce of 1.564 and 1.559 V at the hot corners, and settled supply currents at slow_cold and slow_hot equal to those before within 0.01 %.
+
+### Fix
+
+`Mmirror_kick`, an HV PMOS of 8/0.5 um in the mirror's n-well, runs from the mirror gate to `disable`, with its gate on `replica_gate`. As `en` rises, `disable` falls and the clamp lets go of `replica_gate`, which is near gnd, so the PMOS pulls the mirror gate down towards a threshold above `replica_gate`, past the mirror's own threshold, before the reference conducts. Mlow (and Mhigh in the high-swing range) then charge `replica_gate`, and the mirror gate follows it up until the PMOS lets go, near the mirror's threshold, where the reference takes over. It limits itself: it cannot hold the mirror gate lower than a threshold above `replica_gate`, so the extra current stops as the follower's gate rises, and the stack current still ramps over about 5 ns. Settled, the mirror gate stands 0.33 V below `replica_gate` at slow_cold and 0.22 V above it at fast_hot, well under a PMOS threshold, so the device is off. In power-down both the mirror gate and `disable` rest at the rail, so it passes nothing; after `en` falls it can only pull the mirror gate towards `disable`, which never rises above the rail.
+
+In the layout it stands between the mirror's last dummy and `Mpark`, in the same n-well. DRC and LVS of the core pass (`signoff run signoff/core.toml --only drc,lvs`).
+
+### Results
+
+`signoff sim signoff/wadstack.toml wakeup --corner CORNER --samples 0 --at hs=H` on the extracted core, before (the figures of the rows above and of the section before this one) and after:
+
+| Figure | Before | After |
+|---|---|---|
+| settle_ns, slow_cold, hs = 0 / 1 | 21.8 / 19.0 | 17.8 / 14.4 |
+| settle_ns, slow_hot, hs = 0 / 1 | 20.4 / 18.0 | 16.8 / 13.6 |
+| vce_peak_v, slow_cold, hs = 0 / 1 | 1.462 / 1.652 | 1.460 / 1.652 |
+| vce_peak_v, slow_hot, hs = 0 / 1 | 1.565 / 1.671 | 1.564 / 1.672 |
+| mos_peak_v, slow_cold, hs = 0 / 1 | 3.207 / 3.219 | 3.298 / 3.279 |
+| mos_peak_v, slow_hot, hs = 0 / 1 | 3.429 / 3.461 | 3.440 / 3.507 |
+| settled supply current, slow_cold, hs = 0 / 1 (mA) | 26.94 / 52.62 | 26.94 / 52.62 |
+| settled supply current, slow_hot, hs = 0 / 1 (mA) | 28.70 / 55.00 | 28.69 / 55.00 |
+
+`signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.51 and 19.49 uA in power-down (hs = 1 and 0), against 19.38 and 19.36 uA before, with a pdown_vce of 1.424 and 1.321 V and a mos_peak_v of 3.448 V. The row holds, but the power-down current rose by 0.13 uA, and we have not found the path. In power-down the new PMOS is on with no voltage across it, so it joins the mirror gate to `disable`; a likely cause is that the leakage of `Mdisable` now flows partly through `Mpark` and pulls the mirror gate a little under the rail, which lets the mirror units leak into the clamp. A copy of the `pdown` deck with the device taken out of the extraction failed its operating point, so this is not confirmed.
+
+In the high-swing wake-up at slow_hot the worst MOS is now `Mgate_up` of stack_bias (3.507 V), since the switch closes earlier while that block's own enable kick is still up; before it was `Mcurrent` at 3.461 V. The rows `wakeup_vce` at hs = 1 were missed before and are still missed by the same amount.
+
+We did not run `wakeup` at tt or fast_hot on the drawn change (the probe copy gave 11.0 ns at fast_hot, hs = 0), `burst` (the row `mos_peak`), `thd` (`lp_ratio`) or the core's own current row. The device passes no current once settled, and the settled supply currents above did not move, so we expect `lp_ratio` and the cell current to stay where they were, but that is not a run.

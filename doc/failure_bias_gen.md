@@ -128,12 +128,12 @@ With Mkick the low-power wake-up still took 21.8 ns at slow_cold and 20.4 ns at 
 
 | Node, slow_cold, hs = 0 | Before |
 |---|---|
-| `reference_gate` at 2.0 V | 4.6 ns |
-| mirror gate a PMOS threshold under the rail (2.0 V) | 8.2 ns |
-| `replica_gate` at 1.0 V, Mkick's let-go point | 8.0 ns |
-| `replica_gate` at 1.8 V | 14.0 ns |
+| `reference_gate` at 2.0 V | 4.5 ns |
+| mirror gate a PMOS threshold under the rail (2.0 V) | 8.4 ns |
+| `replica_gate` at 1.0 V, Mkick's let-go point | 7.6 ns |
+| `replica_gate` at 1.8 V | 13.7 ns |
 | `vbias` at 0.8 V, where the cells begin to conduct | 15.9 ns |
-| `vbias` at 0.97 V, within 1 dB | 21.8 ns |
+| `vbias` at 0.97 V, about where the output comes within 1 dB | 21.6 ns |
 
 The mirror gate does not move until the reference conducts, about 3 ns after `en`, and then falls from the rail at about 0.2 V/ns on the reference's 100 uA. Mlow passes nothing until the gate is a threshold under the rail, so `replica_gate` waits at Mkick's let-go point for about 4 ns. Once the cells conduct, `vbias` still takes about 6 ns for its last 0.2 V: the follower charges about 40 pF (`Cvbias`, the input DC block through the termination, and the gate of `Mcurrent` in stack_bias) with a time constant of about 4 ns.
 
@@ -170,4 +170,6 @@ In the layout it stands between the mirror's last dummy and `Mpark`, in the same
 
 In the high-swing wake-up at slow_hot the worst MOS is now `Mgate_up` of stack_bias (3.507 V), since the switch closes earlier while that block's own enable kick is still up; before it was `Mcurrent` at 3.461 V. The rows `wakeup_vce` at hs = 1 were missed before and are still missed by the same amount.
 
-We did not run `wakeup` at tt or fast_hot on the drawn change (the probe copy gave 11.0 ns at fast_hot, hs = 0), `burst` (the row `mos_peak`), `thd` (`lp_ratio`) or the core's own current row. The device passes no current once settled, and the settled supply currents above did not move, so we expect `lp_ratio` and the cell current to stay where they were, but that is not a run.
+`signoff sim signoff/wadstack.toml burst --corner slow_hot --samples 0` gives a mos_peak_v of 3.591 V (3.594 V before), no bit errors and a burst_vce of 1.836 V (1.835 V before, a row still missed).
+
+We did not run `wakeup` at tt or fast_hot on the drawn change (the probe copy gave 11.0 ns at fast_hot, hs = 0), `burst` at the other corners, `thd` (`lp_ratio`) or the core's own current row. The device passes no current once settled, and the settled supply currents above did not move, so we expect `lp_ratio` and the cell current to stay where they were, but that is not a run.

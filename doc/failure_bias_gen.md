@@ -166,7 +166,7 @@ In the layout it stands between the mirror's last dummy and `Mpark`, in the same
 | settled supply current, slow_cold, hs = 0 / 1 (mA) | 26.94 / 52.62 | 26.94 / 52.62 |
 | settled supply current, slow_hot, hs = 0 / 1 (mA) | 28.70 / 55.00 | 28.69 / 55.00 |
 
-`signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.51 and 19.49 uA in power-down (hs = 1 and 0), against 19.38 and 19.36 uA before, with a pdown_vce of 1.424 and 1.321 V and a mos_peak_v of 3.448 V. The row holds, but the power-down current rose by 0.13 uA, and we have not found the path. In power-down the new PMOS is on with no voltage across it, so it joins the mirror gate to `disable`; a likely cause is that the leakage of `Mdisable` now flows partly through `Mpark` and pulls the mirror gate a little under the rail, which lets the mirror units leak into the clamp. A copy of the `pdown` deck with the device taken out of the extraction failed its operating point, so this is not confirmed.
+`signoff sim signoff/wadstack.toml pdown --corner fast_hot --samples 0` gives 19.51 and 19.49 uA in power-down (hs = 1 and 0), against 19.38 and 19.36 uA before, with a pdown_vce of 1.424 and 1.321 V and a mos_peak_v of 3.448 V. The row holds, but the power-down current rose by 0.13 uA, and we have not found the path. In power-down the new PMOS is on with no voltage across it, and its gate, `replica_gate`, rests at 0.38 V. A copy of the `pdown` deck (fast_hot, hs = 1) that averages nodes over the same window finds the mirror gate, `disable` and the rail all at 3.3503 V, so the mirror is not pulled under the rail. The remaining suspects are the new device's own leakage, from its channel at the rail into `replica_gate` and the clamp, and the larger n-well. A copy with the device taken out of the extraction failed its operating point, so neither is confirmed.
 
 In the high-swing wake-up at slow_hot the worst MOS is now `Mgate_up` of stack_bias (3.507 V), since the switch closes earlier while that block's own enable kick is still up; before it was `Mcurrent` at 3.461 V. The rows `wakeup_vce` at hs = 1 were missed before and are still missed by the same amount.
 

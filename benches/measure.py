@@ -291,19 +291,24 @@ def post_thd(folder):
         print(f"thd_{label}_pct = {thd_percent(amplitudes):.4g}")
 
 
+# the EAM sees out less its termination's rail
+RAIL = "v(xeam.rail)"
+
+
 def post_wakeup(folder, vlogic):
-    data = read_wrdata(folder / "wakeup.dat", ("v(out)", "v(en)"))
+    data = read_wrdata(folder / "wakeup.dat", ("v(out)", "v(en)", RAIL))
     enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
     settle, settled = settle_time(data["time"], data["v(out)"], enable_time, 5e9)
     print(f"settle_ns = {settle * 1e9:.4g}")
     print(f"settled_vpp = {settled:.4g}")
 
     # baseline over one tone period; final level from 50 to 60 ns after en, as for the tone
-    print_edge(data["time"], data["v(out)"], enable_time, 200e-12, (enable_time + 50e-9, enable_time + 60e-9))
+    print_edge(data["time"], data["v(out)"] - data[RAIL], enable_time, 200e-12,
+               (enable_time + 50e-9, enable_time + 60e-9))
 
 
 def post_burst(folder, vlogic, start, stop):
-    data = read_wrdata(folder / "burst.dat", ("v(out)", "v(en)"))
+    data = read_wrdata(folder / "burst.dat", ("v(out)", "v(en)", RAIL))
     result = decide_bits(data["time"], data["v(out)"], 20e-12, start, stop, guard=0.5)
     print(f"bit_errors = {result['bit_errors']}")
     print(f"bits_judged = {result['bits']}")
@@ -313,7 +318,7 @@ def post_burst(folder, vlogic, start, stop):
 
     # baseline over one PRBS7 period; final level over the judged window
     enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
-    print_edge(data["time"], data["v(out)"], enable_time, 127 * 20e-12, (start, stop))
+    print_edge(data["time"], data["v(out)"] - data[RAIL], enable_time, 127 * 20e-12, (start, stop))
 
 
 def post_long_run(folder, vlogic, run_start):

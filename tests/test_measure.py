@@ -326,18 +326,22 @@ def test_burst_post_prints_the_edge(tmp_path, monkeypatch, capsys):
     bits = measure.prbs7(127 * 15)
     time, data = waveform_of_levels(1.0 - 2.0 * bits, offset=0)
     enable = np.where(time > ENABLE, 3.0, 0.0)
-    output = data + decaying_step(-0.4)(time)
+    # the rail steps up 3.9 V at en and out follows it, so only the decaying step is the EAM's
+    rail = np.where(time > ENABLE, 3.9, 0.0)
+    output = data + decaying_step(-0.4)(time) + rail
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", "3.0")
-    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(en)": enable})
+    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(en)": enable, "v(xeam.rail)": rail})
     assert measure.main(["burst", "25e-9", "35e-9"]) == 0
     printed = capsys.readouterr().out
     assert "bit_errors = 0\n" in printed
     # as in the PRBS7 edge test above
     assert float(printed.split("edge_settle_ns = ")[1].split()[0]) == pytest.approx(6.33, abs=0.05)
     assert float(printed.split("edge_excursion_v = ")[1].split()[0]) == pytest.approx(-0.27, abs=0.005)
-    # without en the edge can't be timed
-    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output})
+    # without en the edge can't be timed, and without the rail the EAM's voltage is unknown
+    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(xeam.rail)": rail})
+    assert measure.main(["burst", "25e-9", "35e-9"]) == 1
+    write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(en)": enable})
     assert measure.main(["burst", "25e-9", "35e-9"]) == 1
 
 

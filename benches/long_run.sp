@@ -2,6 +2,7 @@ wadstack 50 Gb/s PRBS7 with a run of 72 ones after wake-up, at the EMF that give
 .include spice/wadstack.spice
 .include benches/eam_load.spice
 .include build/long_run.spice
+.include build/stress.save
 .param hs=1 data_amplitude=0 en_start=1
 * The tone search takes thd's options and the burst takes burst's (set again after reset): the
 * 1 Tohm shunts for the enabled operating point, and from power-down reltol 1e-3, without which
@@ -79,5 +80,15 @@ if abs(data_emf/$emf - 1) > 1e-3
   quit 1
 end
 wrdata long_run.dat v(out) v(en)
+
+* stress over the burst, since the run's end cuts the cells off while the baseline is low
+let stress_window = time ge 0
+.endc
+.include build/stress.ctl
+.control
+echo "vce_peak_v = $&vce_peak"
+echo "vce_worst: $vce_worst"
+echo "mos_peak_v = $&mos_peak"
+echo "mos_worst: $mos_worst"
 .endc
 .end

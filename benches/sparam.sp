@@ -37,7 +37,7 @@ alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 .include build/thermal.ctl
 .control
 set suffix = ""
-sp dec 40 50meg 110g
+sp dec 40 1meg 110g
 let Rbase = 50
 wrs2p sparam.s2p
 .endc
@@ -47,7 +47,7 @@ wrs2p sparam.s2p
 .include build/rise_apply.ctl
 .control
 set suffix = "_junction"
-sp dec 40 50meg 110g
+sp dec 40 1meg 110g
 .endc
 .include benches/sparam_figures.ctl
 .end

@@ -192,3 +192,83 @@ Review of the switched supply
      - The switches' resistance is folded into the ladder's resistors, and the top and level resistors were set again for both ranges and both ends of the supply. Equal thirds in both ranges were not reached (see the stack_bias note).
      - Rows ``vce_peak`` and ``wakeup_vce``.
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was measured under the data it will carry: long runs of identical bits, the burst's edge, the kit's RF capacitor model and a pad. Its findings are the first four lines. The changed plan for the output network then went to one fresh reviewer, with the specification alone, and its findings are lines R1 to R9. Figures in the fix column come from single-corner ``signoff sim`` runs on the extracted core, and the README gives those of the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A run of 72 identical bits in the burst's PRBS7 falls back 90 to 93 % of the way to the eye's midline at every corner, and 10 to 15 of the next 100 bits lie inside the 0.5 V guard band. The choke into the two terminations (about 85 MHz), the output block (about 55 MHz) and the input block (about 110 MHz) each set a low corner.
+     - serious
+     - The output block is gone (line R3 below), so the fall-back is now 64 to 67 % and 38 to 49 of the 172 judged bits are errors. A 150 nH choke with the same DC drop gives 0, 11, 16 and 0 errors at tt, slow_cold, slow_hot and fast_hot, but the line then settles with L/R = 4.8 ns and the burst's edge takes 28 ns at slow_cold; a 22 pF input block with its own line section gives 0 errors at tt and a 21.4 ns wake-up at slow_cold. Both stay out (long-run note), and the row is open.
+     - Own row ``long_run`` (bench ``long_run``), pending; ``long_run.long_run_droop_pct`` is printed.
+   * - 2
+     - Every burst starts with a step at the EAM: at slow_hot the output, averaged over 200 ps, dips to -0.11 V and rises to +0.73 V within 22 ns of ``en``.
+     - moderate
+     - With the output DC-coupled no block recharges. The EAM's voltage (``out`` less its termination's rail) moves with the line's rise and the rail's switch, and settles with the choke's L/R.
+     - ``wakeup`` and ``burst`` print ``edge_excursion_v`` and ``edge_settle_ns``; no row.
+   * - 3
+     - The top level's capacitors had no plate parasitics and ``out`` no pad. With both blocks as ``cap_rfcmim`` and 40 fF of pad the bandwidth is 24.4 GHz at tt and 16.6 GHz at slow_hot.
+     - serious
+     - The input block is ``cap_rfcmim`` with its substrate terminal on gnd. The padding stays ``cap_cmim``, since its plates are below the RF model's 7 um and their bottom plates sit on gnd. The pad is 40 fF in ``spice/wire_loads.spice`` (80 um octagon on TopMetal2 over TopMetal1). The output block is removed and ``out`` hangs from the line's end through 100 pH, which with the pad and the line node's wiring forms a pi section: 45.2 GHz and 10.11 dB at 10 GHz at slow_hot. The output is DC-coupled (output network note).
+     - Rows ``s21_10g``, ``bw_3db`` and ``stability`` at every corner; the model's agreement row ``model_s21``.
+   * - 4
+     - ``wakeup`` took 21.8 ns at slow_cold and 20.4 ns at slow_hot in the low-power range.
+     - serious
+     - ``Mmirror_kick`` in ``bias_gen`` pulls the mirror gate on as ``en`` rises, so the follower's gate climbs from the start (bias_gen note, late mirror): 18.2 and 17.2 ns at slow_cold and slow_hot in the low-power range with the new output network. The power-down current at fast_hot rose by 0.13 uA.
+     - Row ``wakeup`` at every corner in both ranges.
+   * - R1
+     - With the EAM's termination on a rail at vcc, the EAM sits at about -0.3 V and the 2.0 Vpp swing takes it to about +0.7 V, forward-biased for part of every cycle, whichever way it is turned.
+     - serious
+     - Not fixed. A rail 1.2 V away from the line's level costs either 24 mA of DC from the supply into the load (the low-power ratio fails) or a rail above vcc, which in power-down would hold the line above the supply; a bias tee in the module needs ``out`` to keep its level through power-down, which needs a power-down state of ``stack_bias`` that holds the line up with no stack current. Stated in the datasheet.
+     - ``burst``, ``wakeup`` and ``pdown`` print ``eam_max_v`` and ``eam_min_v``; pending (``eam_bias``).
+   * - R2
+     - At ``en``'s fall the choke's current kicks the line, and a rail that is pulled down at once puts about +3.1 V forward across the EAM; a rail that falls late leaves Q1 above 1.6 V with no current.
+     - serious
+     - In the benches the module's switch opens at ``en``'s fall and the rail floats on its 100 pF, so the load neither holds the line up nor pulls it down; the datasheet states that timing as the interface. Over the whole burst at tt the EAM saw +0.85 and -1.63 V. Rail timings later than ``en`` were not swept.
+     - ``burst`` and ``pdown`` print the EAM's voltage over the ``en`` fall; rows ``burst_vce`` (pending), ``pdown_vce`` and ``mos_peak``.
+   * - R3
+     - The end of a 72-bit run cuts the cells off while the baseline is low, and Q3 passes 1.6 V; ``long_run`` judged bits only.
+     - serious
+     - ``long_run`` prints the stress over its burst: 2.20 V at tt. The stack's limit under data is the next change to the cell and the ladder.
+     - ``long_run.vce_peak_v``, printed; ``burst_vce`` pending.
+   * - R4
+     - The plan's fall-back figures (68 %, 48 %, 29 %) were below what the input block alone gives by hand (62.5 % with 14.7 pF), and the plan's later fixes could not reach the row.
+     - moderate
+     - Partly wrong: the long-run bench measures 64 to 67 % with the 47 nH choke and 46 to 49 % with 150 nH, below the hand figure, because the input line's DC path runs through ``vbias`` as well as 100 ohm. The row is our own, not a locked one, and stays pending with its figures.
+     - Row ``long_run``.
+   * - R5
+     - A rail switched in 1 ns that is also the termination's AC ground needs amperes at each edge; the bench's ideal rail hid this, and power-down safety rests on the module.
+     - moderate
+     - Partly: the bench's rail now has a 1 ohm switch and 100 pF of decoupling, and the rail's edge follows ``en`` with 1 ns. The dependence on the module remains until the line can stay up in power-down (line R1).
+     - ``pdown`` (``pd_current``, ``pdown_vce``) with the switch open; pending (``eam_bias``).
+   * - R6
+     - The edge figure took ``out`` alone, only at ``en``'s rise, averaged over 2.54 ns, and had no limit.
+     - moderate
+     - The edge figures now take ``out`` less the rail. The average stays one period of the signal carried, since a one-bit average of data shows the data; the ``en`` fall is covered by the EAM's extremes over the whole burst. The edge is printed, with no row.
+     - ``wakeup`` and ``burst`` (``edge_excursion_v``, ``edge_settle_ns``, ``eam_max_v``, ``eam_min_v``).
+   * - R7
+     - S21 at 10 GHz at slow_hot keeps 0.09 dB of margin into 50 ohm; 100 fF of EAM and an ESD pair of about 46 fF at the pad take it under 10 dB.
+     - moderate
+     - Not fixed here. The EAM's capacitance, an ESD choice and the margin belong to the next change, with its EAM-load rows.
+     - Pending (``eam_load``).
+   * - R8
+     - Counting the rail's current with the supply's could cancel leakage in the power-down figure.
+     - minor
+     - ``pd_current`` is the bench supply's current, which also feeds the module's switch; the switch is open in power-down, and ``pdown`` prints the rail's current into ``out`` apart (``irail_off_ua``).
+     - Row ``pd_current``.
+   * - R9
+     - The padding plates are below the RF model's 7 um.
+     - minor
+     - They stay ``cap_cmim`` (line 3).
+     - ``spice/wadstack.spice``.

@@ -26,7 +26,7 @@ rtone tone in 50
 xdut in out vcc 0 en hs wadstack
 xeam out en_source supply 0 eam_load
 
-.save v(out) v(vcc) v(supply) i(vsupply) v(xeam.rail)
+.save v(out) v(vcc) v(supply) i(vsupply) v(xeam.rail) v(xdut.tap_in1)
 
 .control
 set wr_singlescale
@@ -59,6 +59,10 @@ let rail_current = (v(xeam.rail) - v(out))/50
 meas tran irail_hs avg rail_current from=29n to=33n
 let irail_hs_ma = 1000*irail_hs
 echo "irail_hs_ma = $&irail_hs_ma"
+
+* DC levels at the pins: the output's mean, and the first tap's, which the input block couples to
+meas tran out_dc_v avg v(out) from=29n to=33n
+meas tran input_cm_v avg v(xdut.tap_in1) from=29n to=33n
 meas tran vcc_low min v(vcc) from=29n to=33n
 meas tran vcc_high max v(vcc) from=29n to=33n
 let vcc_ripple_mv = 1000*(vcc_high - vcc_low)

@@ -7,8 +7,8 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
                      │        │        │        │
                    cell1    cell2    cell3    cell4         each cell: Q1, Q2, Q3 stacked,
                      │        │        │        │           bases of Q2 and Q3 from va and vb
-  supply ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── Lc/2 ──┬── line ── choke ── 4.5 ohm ── supply
-                                                                  └── C_out ── out (50 ohm EAM)
+  supply ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── Lc/2 ──┬── line ── choke ── 5.4 ohm ── supply
+                                                                  └── 100 pH ── out (pad) ── EAM, 50 ohm to the switched rail
 
   en, hs ── bias_gen ── vbias            vcc, en, vbias, line ── stack_bias ── supply, va, vb
   vcc ── 3 ohm ── 200 pF ── gnd          supply ── 3 ohm ── 100 pF ── gnd
@@ -19,9 +19,21 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
 | `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 8) stacked, 16.4 ohm rppd degeneration, 100 ohm rppd base feeds with 85 fF and 12 fF MIM on the upper bases |
 | `stack_bias` | xschem leaf | `vcc supply line gnd en vbias va vb` | two stacked HV PMOS (6.6 mm each) that switch vcc onto `supply`, closed by `vbias` once the stack current flows and opened at once by `en`'s fall; a ladder hung from the line, never cut, that holds the upper bases at their shares of the stack |
 | `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rppd and rhigh emitter resistor holds the cell current over temperature and the resistor corners, and a follower that drives `vbias`, whose gate a start-up kick lifts as the reference comes up, while a second kick pulls the mirror on as `en` rises; its `iref` output is unused since the third cut of `stack_bias` |
-| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the rppd terminations, the choke and feed resistor fed from the switched `supply`, the DC blocks, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
+| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the rppd terminations, the choke and feed resistor fed from the switched `supply`, the input DC block (`cap_rfcmim`), the 100 pH section that takes the line's end to the output pad, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
 
-The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's. The four cells and both bias blocks form the drawn `core` (`spice/core.spice`), and every bench simulates its extraction; `spice/wire_loads.spice` keeps only the wire from the core's `vbias` port to the input line's termination, which is not drawn. The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.
+The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's; the input DC block is the kit's RF model `cap_rfcmim`, whose bottom plate carries its substrate parasitic, and the small padding plates on the line taps stay `cap_cmim`, being below that model's 7 um and grounded on their bottom plate. The four cells and both bias blocks form the drawn `core` (`spice/core.spice`), and every bench simulates its extraction; `spice/wire_loads.spice` holds what is not drawn: the wire from the core's `vbias` port to the input line's termination, and the output pad (40 fF, an estimate for the kit's 80 um pad, since its bond-pad model adds no capacitance). The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.
+
+## Pins and coupling
+
+| Pin | Coupling | DC level | What the other side must do |
+|---|---|---|---|
+| `in` | AC, 14.7 pF on chip | the taps sit at `vbias` less the base currents' drop, about 1.16 V at tt | a 50 ohm source on the same die (no pad); its DC level is free, and data may be present in power-down |
+| `out` | DC, through the 100 pH section and a 40 fF pad | the collector line's level, about vcc - 0.3 V when enabled | the EAM's 50 ohm termination returns to the supply through a switch in the module that closes as `en` rises (a 5 ns time constant in the benches) and opens, not pulled down, when `en` falls |
+| `en` | 3.3 V logic, 200 ps edges | pulled down on chip | high: enabled |
+| `hs` | 3.3 V logic | pulled down on chip | high: high-swing range, low: low-power range |
+| `vcc`, `gnd` | supply | 3.8 to 4.0 V | |
+
+The output is DC-coupled because an on-chip block of the size that the low frequencies need carries, in the kit's RF model, about 30 fF of substrate capacitance per plate on the output node, which took the bandwidth at slow_hot to 16 GHz (`doc/failure_output_network.md`). The benches load `out` with `benches/eam_load.spice`, the termination on the module's switched rail; the supply current they report includes that switch's current. The EAM's own bias is not settled: with the termination on the supply, `out` less the rail sits at about -0.3 V and the 2.0 Vpp swing passes 0 V (`eam_max_v` and `eam_min_v` in `burst`, `wakeup` and `pdown`), see `signoff/pending`.
 
 ## Results
 

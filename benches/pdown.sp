@@ -6,6 +6,9 @@ wadstack power-down current after enable falls
 * The driver is enabled from the start, with 1 Tohm shunts: with the switched supply off, or
 * without the shunts, the operating point gives NaN in the npn13G2 self-heating at tt, hs = 0.
 .option method=gear reltol=1e-4 rshunt=1e12
+* Start the operating point from the enabled state: with the DC-coupled output it gave NaN in the
+* self-heating at tt from ngspice's own first guess.
+.include benches/nodeset_enabled.spice
 
 * supply through the bench feed
 vsupply supply 0 {vdd}

@@ -250,7 +250,7 @@ The drawn core was measured under the data it will carry: long runs of identical
    * - R5
      - A rail switched in 1 ns that is also the termination's AC ground needs amperes at each edge; the bench's ideal rail hid this, and power-down safety rests on the module.
      - moderate
-     - Partly: the bench's rail now has a 1 ohm switch and 100 pF of decoupling, and the rail's edge follows ``en`` with 1 ns. The dependence on the module remains until the line can stay up in power-down (line R1).
+     - Partly: the bench's rail now has a 1 ohm switch and 100 pF of decoupling, and follows ``en`` with a 5 ns time constant, which asks less of the module and keeps Q1 at 1.592 V instead of 1.614 V in the low-power wake-up at slow_hot, since the rail no longer lifts the line before the stack current flows. The dependence on the module remains until the line can stay up in power-down (line R1).
      - ``pdown`` (``pd_current``, ``pdown_vce``) with the switch open; pending (``eam_bias``).
    * - R6
      - The edge figure took ``out`` alone, only at ``en``'s rise, averaged over 2.54 ns, and had no limit.

@@ -60,3 +60,7 @@ The burst at tt now has figures and misses its rows on bit errors, `mos_peak` an
 After the enable-edge fix and the start-up kick of `bias_gen`, the second run of `startup` (supply up, `en` rising at 1 us) gave no figure at fast_hot: its power-down operating point ended in "timestep too small" after the same NaN (`signoff run signoff/wadstack.toml` of commit 4131f72). Its enable run now sets every npn13G2 off as well, before and after the `reset`, as `wakeup` does, and gives a current ratio of 1.0005 at fast_hot (`signoff sim signoff/wadstack.toml startup --corner fast_hot`).
 
 The core's own bench `core_current` had not measured anything since the switched supply gave the core a `supply` port: its core instance still had the old port list, and ngspice stopped with "Too few parameters for subcircuit type core". With the port added, its power-down start stalled in gmin stepping at fast_hot on the unmerged extraction for over 15 minutes, and an enabled start gave the NaN at slow_hot and fast_hot. The bench now holds `en` high, puts the core one level down as `xdut.xcore` so that `build/thermal.ctl` applies, and takes the operating point with the self-heating off. Its cell current is therefore that of devices at the ambient temperature: 12.07 to 15.99 mA over the four corners (CI run of commit ef6a72d).
+
+## The same NaN in pdown with the DC-coupled output
+
+With the output DC-coupled and loaded by the EAM's switched termination, the enabled operating point of `pdown` at tt (85 C, 4.0 V, both ranges) gave the same NaN in the self-heating, then "timestep too small", and no figure (`.ci/run` on a clean clone of commit e7ae62b). The other three corners converged. `pdown` now starts from the stored enabled nodeset, as `sparam` and `thd` do; the nodeset predates the DC-coupled output, and a first guess needs no more. `signoff sim signoff/wadstack.toml pdown --corner CORNER --samples 0` then gave figures at all four corners: 11.9 to 19.3 uA in power-down and at most 1.424 V on a stack device.

@@ -83,9 +83,9 @@ The core's own row `cell_current` (the cell current of the core alone, 12 to 16 
 
 ## The model
 
-The behavioural model (`model/`, Python with numpy and scikit-rf) is one command bench, `model`, that runs at every corner. It first runs ngspice on blocks of the extracted core at that corner (`model/decks/`): an AC run of the core at its operating point, one 50 ohm port on each of its twelve ports (the eight line taps, `vbias`, `line`, `supply` and `vcc`), with the driver's own DC paths around it behind ideal 1 H chokes; a DC sweep of the four tap inputs about their operating point; the cells' current step as `en` rises; `.noise` of the whole driver; and one AC run of the whole driver on transistors, which the model is compared against. A further AC run measures the impedance of each kit resistor and capacitor of the top level.
+The behavioural model (`model/`, Python with numpy and scikit-rf) is one command bench, `model`, that runs at every corner. It first runs ngspice on blocks of the extracted core at that corner (`model/decks/`): an AC run of the core at its operating point, one 50 ohm port on each of its twelve ports (the eight line taps, `vbias`, `line`, `supply` and `vcc`), with the driver's own DC paths around it behind ideal 1 H chokes; a DC sweep of the four tap inputs about their operating point; the cells' current step as `en` rises; `.noise` of the whole driver; and one AC run of the whole driver on transistors, which the model is compared against. A further AC run measures the impedance of each kit resistor and capacitor of the top level, and the input DC block, whose RF model has a substrate terminal, as a two-port from two runs.
 
-The model then builds the two lumped lines from the inductances of `spice/wadstack.spice` and the Q = 15 equations of `inductor_q`, loads each tap pair with that cell's two-port (the 2x2 block of the core's Y matrix at its own taps), hangs the bias ports' own admittances on `vbias`, `line` and `supply`, and adds the measured terminations, pads, DC blocks, choke, feed and decoupling. It writes the driver's two-port as `wadstack_CORNER.s2p` in its run folder. Compression is a quasi-static Hammerstein model: the cells' static transfer from the sweep, applied to the tap voltages, followed by the linear network for each harmonic. Wake-up is the gain envelope as the cells' current comes up, and the eye is 50 Gb/s PRBS7 through the model's S21 and its compression, with the output noise from `.noise` added as Gaussian noise from a fixed seed (an estimate, since ngspice's devices are silent in transient).
+The model then builds the two lumped lines from the inductances of `spice/wadstack.spice` and the Q = 15 equations of `inductor_q`, loads each tap pair with that cell's two-port (the 2x2 block of the core's Y matrix at its own taps), hangs the bias ports' own admittances on `vbias`, `line` and `supply`, and adds the measured terminations, padding, input DC block, choke, feed and decoupling, the 100 pH output section and the capacitors of `spice/wire_loads.spice` (the pad among them). It writes the driver's two-port as `wadstack_CORNER.s2p` in its run folder. Compression is a quasi-static Hammerstein model: the cells' static transfer from the sweep, applied to the tap voltages, followed by the linear network for each harmonic. Wake-up is the gain envelope as the cells' current comes up, and the eye is 50 Gb/s PRBS7 through the model's S21 and its compression, with the output noise from `.noise` added as Gaussian noise from a fixed seed (an estimate, since ngspice's devices are silent in transient).
 
 ## Layout
 

@@ -105,7 +105,7 @@ With `en` low the supply switch is open, the reference is off and `vbias` is pul
 
 ## The model
 
-The behavioural model predicts the driver's S-parameters from block runs of the extracted core at the same corner (the cells' two-ports from a 12-port AC run of the core, the kit passives' impedances), the two lumped lines with their Q = 15 loss, and the top level's terminations, pads, DC blocks, choke and decoupling. It also gives compression (the cells' static transfer from a DC sweep), the wake-up envelope (from the cells' current step), output noise (from `.noise`) and a 50 Gb/s PRBS7 eye. Noise in the model's eye is an estimate from `.noise`, added as Gaussian noise from a fixed seed, because ngspice's devices are silent in transient.
+The behavioural model predicts the driver's S-parameters from block runs of the extracted core at the same corner (the cells' two-ports from a 12-port AC run of the core, the kit passives' impedances), the two lumped lines with their Q = 15 loss, and the top level's terminations, line padding, input DC block (a measured two-port, since the kit's RF model hangs its substrate parasitic on one plate), the 100 pH output section with the pad, the choke and the decoupling. It also gives compression (the cells' static transfer from a DC sweep), the wake-up envelope (from the cells' current step), output noise (from `.noise`) and a 50 Gb/s PRBS7 eye. Noise in the model's eye is an estimate from `.noise`, added as Gaussian noise from a fixed seed, because ngspice's devices are silent in transient.
 
 From the model bench in the CI run of commit ef6a72d (hs = 1):
 

@@ -48,8 +48,10 @@ def measured(instance, one_port, path):
 
 def measured_two_port(instance, two_port, path):
     """A kit device with a third terminal on gnd, as its measured two-port between its first two nodes."""
-    return Element(instance.name, instance.nodes[0], instance.nodes[1],
-                   two_port=lambda frequency: on_grid(two_port, frequency, path))
+    def network(frequency):
+        # on_grid clips the grid's ends to the file's, and a circuit needs the very same frequencies
+        return skrf.Network(frequency=frequency, s=on_grid(two_port, frequency, path).s, z0=two_port.z0[0, 0])
+    return Element(instance.name, instance.nodes[0], instance.nodes[1], two_port=network)
 
 
 def capacitor(name, node, capacitance, ground):

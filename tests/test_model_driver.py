@@ -104,6 +104,18 @@ def test_probe_agrees_with_the_two_port(folder):
     assert np.allclose(2 * driver.probe(frequency).output(), two_port, rtol=1e-6)
 
 
+def test_probe_at_the_grid_ends(folder):
+    # the block's two-port ends a hair below the request, as a rounded Touchstone grid does
+    path = folder / "passives" / "xcin.s2p"
+    block = skrf.Network(str(path))
+    grid = block.f.copy()
+    grid[-1] *= 1 - 1e-11
+    skrf.Network(frequency=skrf.Frequency.from_f(grid, unit="hz"), s=block.s).write_touchstone(str(path))
+    driver = amplifier.load_driver(folder, SPICE, instances(SPICE))
+    frequency = np.array([50e6, 1e9, 110e9])
+    assert np.all(np.isfinite(driver.probe(frequency).output()))
+
+
 def test_cells_and_whole_core_agree_without_coupling(tmp_path):
     driver = amplifier.load_driver(synthetic_folder(tmp_path / "plain"), SPICE, instances(SPICE))
     assert np.allclose(driver.network(form="cells").s, driver.network(form="core").s, atol=1e-9)

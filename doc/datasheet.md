@@ -191,7 +191,7 @@ The four gain cells, `stack_bias` and `bias_gen` are drawn as one core by `layou
 | `gain_cell` | 2,768 um² | 0 | match | 75.0 fF in all |
 | `core` | 548,818 um² | 0 | match | 6,810 fF in all; each `tap_in` 9.5 fF, each `tap_out` 15.1 fF (15.4 fF for the third) |
 
-The per-tap figures are sums over the same run's extracted netlist. The core holds 132,300 um² of MIM in `Ccascode` alone, and with the top level's decoupling and DC blocks a whole chip would pass the kit's MIM density limit (MIM.gR); the top level's input block and decoupling are 30 plates of 70 by 70 um more, so a smaller `Ccascode` or a MOS capacitor in its place is still to be looked at.
+The per-tap figures are sums over the same run's extracted netlist. The core holds 132,300 um² of MIM in `Ccascode` alone, and with the top level's decoupling and DC blocks a whole chip would pass the kit's MIM density limit (MIM.gR); the top level's input block and decoupling are 44 plates of 70 by 70 um more, so a smaller `Ccascode` or a MOS capacitor in its place is still to be looked at.
 
 ## What was not met
 

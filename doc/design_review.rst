@@ -210,7 +210,7 @@ The drawn core was measured under the data it will carry: long runs of identical
    * - 1
      - A run of 72 identical bits in the burst's PRBS7 falls back 90 to 93 % of the way to the eye's midline at every corner, and 10 to 15 of the next 100 bits lie inside the 0.5 V guard band. The choke into the two terminations (about 85 MHz), the output block (about 55 MHz) and the input block (about 110 MHz) each set a low corner.
      - serious
-     - The output block is gone (line R3 below), so the fall-back is now 64 to 67 % and 38 to 49 of the 172 judged bits are errors. A 150 nH choke with the same DC drop gives 0, 11, 16 and 0 errors at tt, slow_cold, slow_hot and fast_hot, but the line then settles with L/R = 4.8 ns and the burst's edge takes 28 ns at slow_cold; a 22 pF input block with its own line section gives 0 errors at tt and a 21.4 ns wake-up at slow_cold. Both stay out (long-run note), and the row is open.
+     - The output block is gone (line R3 below), so the fall-back is now 64 to 67 % and 36 to 49 of the 172 judged bits are errors (CI run of commit 5f8a4e1). A 150 nH choke with the same DC drop gives 0, 11, 16 and 0 errors at tt, slow_cold, slow_hot and fast_hot, but the line then settles with L/R = 4.8 ns and the burst's edge takes 28 ns at slow_cold; a 22 pF input block with its own line section gives 0 errors at tt and a 21.4 ns wake-up at slow_cold. Both stay out (long-run note), and the row is open.
      - Own row ``long_run`` (bench ``long_run``), pending; ``long_run.long_run_droop_pct`` is printed.
    * - 2
      - Every burst starts with a step at the EAM: at slow_hot the output, averaged over 200 ps, dips to -0.11 V and rises to +0.73 V within 22 ns of ``en``.
@@ -225,7 +225,7 @@ The drawn core was measured under the data it will carry: long runs of identical
    * - 4
      - ``wakeup`` took 21.8 ns at slow_cold and 20.4 ns at slow_hot in the low-power range.
      - serious
-     - ``Mmirror_kick`` in ``bias_gen`` pulls the mirror gate on as ``en`` rises, so the follower's gate climbs from the start (bias_gen note, late mirror): 18.2 and 17.2 ns at slow_cold and slow_hot in the low-power range with the new output network. The power-down current at fast_hot rose by 0.13 uA.
+     - ``Mmirror_kick`` in ``bias_gen`` pulls the mirror gate on as ``en`` rises, so the follower's gate climbs from the start (bias_gen note, late mirror): 18.2 and 17.2 ns at slow_cold and slow_hot in the low-power range with the new output network (CI run of commit 5f8a4e1). The power-down current at fast_hot rose by 0.13 uA.
      - Row ``wakeup`` at every corner in both ranges.
    * - R1
      - With the EAM's termination on a rail at vcc, the EAM sits at about -0.3 V and the 2.0 Vpp swing takes it to about +0.7 V, forward-biased for part of every cycle, whichever way it is turned.
@@ -235,12 +235,12 @@ The drawn core was measured under the data it will carry: long runs of identical
    * - R2
      - At ``en``'s fall the choke's current kicks the line, and a rail that is pulled down at once puts about +3.1 V forward across the EAM; a rail that falls late leaves Q1 above 1.6 V with no current.
      - serious
-     - In the benches the module's switch opens at ``en``'s fall and the rail floats on its 100 pF, so the load neither holds the line up nor pulls it down; the datasheet states that timing as the interface. Over the whole burst at tt the EAM saw +0.85 and -1.63 V. Rail timings later than ``en`` were not swept.
+     - In the benches the module's switch opens at ``en``'s fall and the rail floats on its 100 pF, so the load neither holds the line up nor pulls it down; the datasheet states that timing as the interface. Over the whole burst the EAM saw between -1.90 and +0.97 V (fast_hot, CI run of commit 5f8a4e1). Rail timings later than ``en`` were not swept.
      - ``burst`` and ``pdown`` print the EAM's voltage over the ``en`` fall; rows ``burst_vce`` (pending), ``pdown_vce`` and ``mos_peak``.
    * - R3
      - The end of a 72-bit run cuts the cells off while the baseline is low, and Q3 passes 1.6 V; ``long_run`` judged bits only.
      - serious
-     - ``long_run`` prints the stress over its burst: 2.20 V at tt. The stack's limit under data is the next change to the cell and the ladder.
+     - ``long_run`` prints the stress over its burst: 2.07 to 2.37 V over the corners (CI run of commit 5f8a4e1). The stack's limit under data is the next change to the cell and the ladder.
      - ``long_run.vce_peak_v``, printed; ``burst_vce`` pending.
    * - R4
      - The plan's fall-back figures (68 %, 48 %, 29 %) were below what the input block alone gives by hand (62.5 % with 14.7 pF), and the plan's later fixes could not reach the row.

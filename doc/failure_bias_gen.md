@@ -173,3 +173,5 @@ In the high-swing wake-up at slow_hot the worst MOS is now `Mgate_up` of stack_b
 `signoff sim signoff/wadstack.toml burst --corner slow_hot --samples 0` gives a mos_peak_v of 3.591 V (3.594 V before), no bit errors and a burst_vce of 1.836 V (1.835 V before, a row still missed).
 
 We did not run `wakeup` at tt or fast_hot on the drawn change (the probe copy gave 11.0 ns at fast_hot, hs = 0), `burst` at the other corners, `thd` (`lp_ratio`) or the core's own current row. The device passes no current once settled, and the settled supply currents above did not move, so we expect `lp_ratio` and the cell current to stay where they were, but that is not a run.
+
+The CI run of commit 5f8a4e1, whose output is DC-coupled, ran all of these: the wake-up takes 8.8 to 18.2 ns over the four corners in both ranges, `lp_ratio` is 50.7 to 52.1 %, the core's cell current 12.07 to 15.99 mA, and the power-down current at fast_hot 19.32 and 18.93 uA (hs = 1 and 0).

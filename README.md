@@ -82,7 +82,7 @@ The core's own row `cell_current` (the cell current of the core alone, 12 to 16 
 
 The same run printed the burst's edge and the low corner. The EAM's voltage (out less its termination's rail), averaged over one tone period in `wakeup` or one PRBS7 period in `burst`, settles within 50 mV of its final level 11.1 to 15.5 ns after `en` rises at every corner and in both ranges, before the burst's judged window opens at 20 ns; its largest excursion from the final level is -0.64 to -1.11 V, as the line climbs from its power-down level. S21 falls 3 dB below its 1 GHz level at 103 to 119 MHz, set by the input block and the choke. In `long_run` the 72-bit run falls back 64 to 67 % of the way to the midline and 36 to 49 of the 172 judged bits are errors (`doc/failure_long_run.md`).
 
-`sparam`, `noise`, `core_current` and the model's AC runs take their operating point with the npn13G2 self-heating off, because with it the enabled operating point of the extracted core can give NaN in ngspice. `sparam` and `noise` then run a second pass with every npn13G2 at its own temperature rise from the wake-up transient (`dtemp`), and print those figures with the suffix `_junction`. The power-down starts of `wakeup`, `burst` and `startup` set every npn13G2 off as the first guess of their operating point, and `sparam` and `thd` start from a stored enabled operating point (`benches/nodeset_enabled.spice`, made by `make nodesets`); `long_run` does both, its tone search from the enabled operating point and its burst from power-down; `doc/failure_operating_point.md` gives the cause. The S11 stretch row is set by the input DC block below 1 GHz.
+`sparam`, `noise`, `core_current` and the model's AC runs take their operating point with the npn13G2 self-heating off, because with it the enabled operating point of the extracted core can give NaN in ngspice. `sparam` and `noise` then run a second pass with every npn13G2 at its own temperature rise from the wake-up transient (`dtemp`), and print those figures with the suffix `_junction`. The power-down starts of `wakeup`, `burst` and `startup` set every npn13G2 off as the first guess of their operating point, and `sparam`, `thd` and `pdown` start from a stored enabled operating point (`benches/nodeset_enabled.spice`, made by `make nodesets`); `long_run` does both, its tone search from the enabled operating point and its burst from power-down; `doc/failure_operating_point.md` gives the cause. The S11 stretch row is set by the input DC block below 1 GHz.
 
 ## The model
 
@@ -125,8 +125,8 @@ The first command installs the Python packages that the benches, the measurement
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
-| `spice/` | the top level, the inductor model and the wire loads |
-| `benches/` | ngspice decks, the measurement code (`measure.py`), the device lists for the stress figures (`stress_probes.py`) and the PRBS7 source (`prbs7.py`) |
+| `spice/` | the top level, the inductor model and the wire loads with the output pad |
+| `benches/` | ngspice decks, the EAM's load on its switched rail (`eam_load.spice`), the measurement code (`measure.py`), the device lists for the stress figures (`stress_probes.py`) and the PRBS7 sources with and without the 72-bit run (`prbs7.py`) |
 | `model/` | the behavioural model, its bench (`bench.py` and the block decks in `decks/`), its long records, the datasheet's curves and the characteristics table |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | unit tests of the measurement code and the model; inputs we wrote are in `tests/cases/`, planted faults in `tests/faults/` |

@@ -161,7 +161,7 @@ def load_driver(folder, netlist_path, instances):
             core_nodes = [instance.nodes[core_ports.index(name)] for name in CORE_PORTS]
         elif instance.model == "wire_loads":
             elements += wire_capacitors(instance, Path(netlist_path).with_name("wire_loads.spice"))
-        elif instance.model in TWO_PORT_MODELS and GROUND not in instance.nodes[:2]:
+        elif is_two_port(instance):
             path = folder / "passives" / f"{instance.name}.s2p"
             elements.append(lines.measured_two_port(instance, touchstone(path, 2), path))
         else:
@@ -170,6 +170,11 @@ def load_driver(folder, netlist_path, instances):
     if core_nodes is None:
         raise ModelInputError(f"{netlist_path}: no core instance")
     return Driver(elements, core, core_nodes, core_path)
+
+
+def is_two_port(instance):
+    """A kit device with a substrate terminal and neither end on gnd is measured as a two-port."""
+    return instance.model in TWO_PORT_MODELS and GROUND not in instance.nodes[:2]
 
 
 def wire_capacitors(instance, path):

@@ -9,7 +9,7 @@ import numpy as np
 import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.amplifier import GROUND, TWO_PORT_MODELS  # noqa: E402
+from model.amplifier import is_two_port  # noqa: E402
 from model.inputs import ModelError  # noqa: E402
 from model.netlist import NetlistError, instances  # noqa: E402
 from model.predict import NOISE_NOTE, predict  # noqa: E402
@@ -84,11 +84,6 @@ def fixture(root):
     return "\n".join(lines) + "\n"
 
 
-def two_port(part):
-    """A capacitor with a substrate terminal and neither end on gnd is measured as a two-port."""
-    return part.model in TWO_PORT_MODELS and GROUND not in part.nodes[:2]
-
-
 def passives_deck(root):
     """AC runs of the top level's kit devices, each driven from its first node with every other terminal grounded.
 
@@ -108,7 +103,7 @@ def passives_deck(root):
         nodes = [f"p_{part.name}"]
         lines.append(f"isource_{part.name} 0 p_{part.name} dc 0 ac 1")
         vectors.append(f"v(p_{part.name})")
-        if two_port(part):
+        if is_two_port(part):
             nodes.append(f"q_{part.name}")
             lines.append(f"isecond_{part.name} 0 q_{part.name} dc 0 ac 0")
             vectors.append(f"v(q_{part.name})")
@@ -122,7 +117,7 @@ def passives_deck(root):
         lines += [f"alter @isecond_{name}[acmag] = 1" for name in second]
         lines += ["ac dec 40 50meg 110g", "write passives_second.raw " + " ".join(vectors)]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", [(part.name, two_port(part)) for part in parts]
+    return "\n".join(lines) + "\n", [(part.name, is_two_port(part)) for part in parts]
 
 
 def read_raw(path):

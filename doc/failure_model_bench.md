@@ -11,3 +11,7 @@ The first wake-up run of the model used the same fixture as the AC runs. In a tr
 ## Noise analysis and KLU
 
 ngspice refuses `.noise` with the KLU solver, which `signoff/wadstack.toml` sets for every run so that the extracted runs take half the time. The `noise` bench and the model's noise run therefore gave no figures. Both switch to Sparse (`option sparse`) in their control block before the analysis. CI does not run the `noise` bench, since no row uses its figures, so the fault showed only when the bench was run alone.
+
+## The input block's two-port off the records' grid
+
+With the input block measured as a two-port, `model/records.py` stopped with "All Networks must have same frequencies" in scikit-rf's circuit. The block's Touchstone grid ends a hair below 110 GHz, and `on_grid` clips the asked frequencies to it, so the interpolated two-port carried a grid that differed from the other elements' at its last point. The one-ports never showed it, because they are rebuilt on the asked grid from their impedance. The two-port is now rebuilt on the asked frequencies too, and a test gives the block a grid end just below the request. The model bench's own figures did not move (S21 error 0.14655 dB at slow_hot before and after).

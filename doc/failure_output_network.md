@@ -33,6 +33,10 @@ A termination rail that stays up through power-down was tried first, in a copy o
 
 The rail's termination feeds about 8 mA of the stack current through `out` (`thd` at slow_hot: 8.07 mA). That lifted the line by about 35 mV and the peak Vce at 2.0 Vpp from 1.563 to 1.584 V at slow_hot, so the feed resistor went from 4.5 to 5.4 ohm to put the line back. The peak is then 1.578 V at slow_hot and 1.550 V at slow_cold (`thd`), still above the old 1.563 V at slow_hot, so the rest of the rise comes from the stack's shares with the block gone, which we did not trace further.
 
+## The rail's edge at wake-up
+
+With the termination's switch following `en` within 1 ns, `wakeup` at slow_hot in the low-power range put 1.614 V on Q1 of the first cell, where the AC-coupled output had given 1.565 V. The rail lifted the line through 50 ohm at once, from about 1.8 to 2.7 V, several ns before the stack current flowed, so Q1 sat with its base low and its collector high. With a 5 ns time constant the line rises with the supply switch instead: 1.592 V there and 1.568 V at slow_cold (hs = 0), the same wake-up times, and no bit error in `burst` at the slow corners. A slower switch also asks less of the module.
+
 ## Results
 
 `signoff sim signoff/wadstack.toml sparam --corner CORNER --samples 0`, hs = 1, with the input block as a two-plate `cap_rfcmim` and the pad:

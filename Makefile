@@ -46,7 +46,8 @@ build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_finge
 build/stress.ctl: build/extracted/core_merged.spice $(TOP) benches/stress_probes.py
 	$(PYTHON) benches/stress_probes.py build/extracted/core_merged.spice $(TOP) \
 		--control build/stress.ctl --save build/stress.save --thermal build/thermal.ctl \
-		--off build/npn_off.ctl --rise build/rise_keep.ctl build/rise_apply.ctl
+		--off build/npn_off.ctl --rise build/rise_keep.ctl build/rise_apply.ctl \
+		--stack build/stack_vce.ctl build/stack_current.ctl build/stack_current.save
 
 # initial guess of the enabled benches' operating point, committed with its generator; sparam misses
 # rows of its own, so its exit status is not the test: nodeset.py fails without the run's folder

@@ -2,6 +2,7 @@ wadstack 50 Gb/s PRBS7 burst from power-down to power-down
 .include spice/wadstack.spice
 .include benches/eam_load.spice
 .include build/stress.save
+.include build/stack_current.save
 .include build/prbs7.spice
 .param hs=1 data_amplitude=0.53
 * With reltol 1e-4 ngspice stops with "timestep too small" in bias_gen's npn devices about 4 ns
@@ -37,6 +38,11 @@ set wr_vecnames
 * With a 2 ps step limit ngspice stops at slow_hot with "timestep too small" in Q1 during wake-up.
 tran 1p 100n 0 1p
 wrdata burst.dat v(out) v(en) v(xeam.rail)
+.endc
+.include build/stack_vce.ctl
+.include build/stack_current.ctl
+.control
+wrdata stack.dat $stack_vectors $current_vectors
 meas tran icc_burst_ma avg i(vsupply) from=25n to=35n
 meas tran icc_after avg i(vsupply) from=95n to=100n
 let icc_after_ua = -1e6*icc_after

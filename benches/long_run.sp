@@ -3,6 +3,7 @@ wadstack 50 Gb/s PRBS7 with a run of 72 ones after wake-up, at the EMF that give
 .include benches/eam_load.spice
 .include build/long_run.spice
 .include build/stress.save
+.include build/stack_current.save
 .param hs=1 data_amplitude=0 en_start=1
 * The tone search takes thd's options and the burst takes burst's (set again after reset): the
 * 1 Tohm shunts for the enabled operating point, and from power-down reltol 1e-3, without which
@@ -80,6 +81,11 @@ if abs(data_emf/$emf - 1) > 1e-3
   quit 1
 end
 wrdata long_run.dat v(out) v(en)
+.endc
+.include build/stack_vce.ctl
+.include build/stack_current.ctl
+.control
+wrdata stack.dat $stack_vectors $current_vectors
 
 * stress over the burst, since the run's end cuts the cells off while the baseline is low
 let stress_window = time ge 0

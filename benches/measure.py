@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,11 @@ class MeasureError(Exception):
 
 
 def read_wrdata(path, required=()):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    wrdata writes a complex vector as two columns under one name, the real part first; those
+    come back as one complex array.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -29,10 +34,22 @@ def read_wrdata(path, required=()):
         raise MeasureError(f"{path}: {len(names)} names but rows of another width")
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    missing = [name for name in required if name not in names]
+    data = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in data:
+            raise MeasureError(f"{path}: {name} written twice")
+        if index + 1 < len(names) and names[index + 1] == name:
+            data[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            data[name] = rows[:, index]
+            index += 1
+    missing = [name for name in required if name not in data]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+    return data
 
 
 def uniform(time, value, start, stop, points):
@@ -275,6 +292,89 @@ def print_edge(time, output, enable_time, period, settled_window):
     print(f"edge_settle_ns = {edge['settle_s'] * 1e9:.4g}")
 
 
+# the stack's devices and the cells' currents
+
+STACK_DEVICE = re.compile(r"cell(\d+)_q([123])$")
+
+
+def stack_names(data):
+    """Names of the stack devices' Vce vectors in a waveform, cell by cell."""
+    names = sorted((name for name in data if STACK_DEVICE.match(name)),
+                   key=lambda name: tuple(int(part) for part in STACK_DEVICE.match(name).groups()))
+    if not names:
+        raise MeasureError("no stack device's Vce in the data")
+    return names
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if start < time[0] or stop > time[-1] or not inside.any():
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+    return inside
+
+
+def band_peaks(dc, ac, output_peak, low, high):
+    """Each stack device's peak Vce at an output of output_peak volts, from its DC Vce and its
+    swing per volt of output over the band from low to high: (peak, frequency) by device."""
+    frequency = ac["frequency"]
+    inside = window(frequency, low, high)
+    output = np.abs(ac["v(out)"][inside])
+    if np.any(output <= 0):
+        raise MeasureError("no output swing in the band")
+    peaks = {}
+    for name in stack_names(ac):
+        if name not in dc:
+            raise MeasureError(f"no DC level of {name}")
+        ratio = np.abs(ac[name][inside]) / output
+        worst = int(np.argmax(ratio))
+        peaks[name] = (float(dc[name] + output_peak * ratio[worst]), float(frequency[inside][worst]))
+    return peaks
+
+
+def band_peak_at(dc, ac, output_peak, frequency):
+    """The largest peak Vce estimate of any stack device at one frequency, interpolated."""
+    grid = ac["frequency"]
+    if not grid[0] <= frequency <= grid[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
+    output = np.interp(frequency, grid, np.abs(ac["v(out)"]))
+    return max(float(dc[name] + output_peak * np.interp(frequency, grid, np.abs(ac[name])) / output)
+               for name in stack_names(ac))
+
+
+def dc_levels(data, start, stop):
+    """Mean of every stack device's Vce from start to stop."""
+    inside = window(data["time"], start, stop)
+    return {name: float(np.mean(data[name][inside])) for name in stack_names(data)}
+
+
+def stack_extremes(data, start, stop):
+    """Peak Vce of each stack device, and the least and greatest of each current vector, from start to stop."""
+    inside = window(data["time"], start, stop)
+    peaks = {name: float(np.max(data[name][inside])) for name in stack_names(data)}
+    currents = {name: (float(np.min(data[name][inside])), float(np.max(data[name][inside])))
+                for name in data if name.endswith("_current_ma") or name.endswith("_emitter_ma")}
+    if not any(name.endswith("_emitter_ma") for name in currents):
+        raise MeasureError("no cell current in the data")
+    return peaks, currents
+
+
+def print_stack(data, start, stop, prefix):
+    """Print the stack's peaks and the cells' currents over a window, with their worst."""
+    peaks, currents = stack_extremes(data, start, stop)
+    for name, peak in peaks.items():
+        print(f"{prefix}vce_{name}_v = {peak:.4g}")
+    worst = max(peaks, key=peaks.get)
+    print(f"{prefix}vce_peak_v = {peaks[worst]:.4g}")
+    print(f"{prefix}vce_worst: {worst}")
+    for name, (least, greatest) in currents.items():
+        stem = name[:-len("_ma")]
+        print(f"{prefix}{stem}_least_ma = {least:.4g}")
+        print(f"{prefix}{stem}_greatest_ma = {greatest:.4g}")
+    emitters = [name for name in currents if name.endswith("_emitter_ma")]
+    print(f"{prefix}emitter_greatest_ma = {max(currents[name][1] for name in emitters):.4g}")
+    print(f"{prefix}emitter_least_ma = {min(currents[name][0] for name in emitters):.4g}")
+
+
 # post scripts, run by signoff in the run folder
 
 def run_folder():
@@ -320,6 +420,9 @@ def post_burst(folder, vlogic, start, stop):
     enable_time = first_crossing(data["time"], data["v(en)"], vlogic / 2)
     print_edge(data["time"], data["v(out)"] - data[RAIL], enable_time, 127 * 20e-12, (start, stop))
 
+    # the stack and the cells' currents over the judged window
+    print_stack(read_wrdata(folder / "stack.dat"), start, stop, "data_")
+
 
 def post_long_run(folder, vlogic, run_start):
     data = read_wrdata(folder / "long_run.dat", ("v(out)", "v(en)"))
@@ -333,6 +436,43 @@ def post_long_run(folder, vlogic, run_start):
     print(f"long_run_bits = {result['bits']}")
     print(f"long_run_droop_pct = {result['droop_pct']:.4g}")
     print(f"long_run_midline_v = {result['middle_v']:.4g}")
+
+    # The data from the judged window's start to the run is PRBS7 at the EMF that gives 2.0 Vpp,
+    # so it gives the stack's and the cells' figures under data at the specification's swing.
+    print_stack(read_wrdata(folder / "stack.dat"), enable_time + 20e-9, run_start * bit_time, "data_")
+
+
+# The band's DC levels are the last nanosecond of the enabled warm-up, and its estimate covers
+# the band that 50 Gb/s NRZ fills; the tones are those of the transient check.
+BAND = (0.1e9, 35e9)
+BAND_TONES = {"5g": 5e9, "12g5": 12.5e9, "25g": 25e9}
+BAND_LOADS = {"50ohm": "band_ac.dat", "eam": "band_ac_eam.dat"}
+
+
+# the specification's swing in each range: 2.0 Vpp high-swing, 1.0 Vpp low-power
+OUTPUT_PEAK = {1: 1.0, 0: 0.5}
+
+
+def post_band(folder, vlogic):
+    warm_up = read_wrdata(folder / "band_dc.dat", ("v(hs)",))
+    end = warm_up["time"][-1]
+    dc = dc_levels(warm_up, end - 1e-9, end)
+    output_peak = OUTPUT_PEAK[int(warm_up["v(hs)"][-1] > vlogic / 2)]
+    worst_of_loads = None
+    for load, name in BAND_LOADS.items():
+        ac = read_wrdata(folder / name, ("frequency", "v(out)"))
+        peaks = band_peaks(dc, ac, output_peak, *BAND)
+        worst = max(peaks, key=lambda device: peaks[device][0])
+        peak, frequency = peaks[worst]
+        print(f"vce_band_{load}_v = {peak:.4g}")
+        print(f"band_{load}_worst: {worst} at {frequency / 1e9:.3g} GHz")
+        for tag, tone in BAND_TONES.items():
+            print(f"vce_band_{load}_{tag}_v = {band_peak_at(dc, ac, output_peak, tone):.4g}")
+        if worst_of_loads is None or peak > worst_of_loads:
+            worst_of_loads = peak
+    print(f"vce_band_v = {worst_of_loads:.4g}")
+    print(f"vce_dc_peak_v = {max(dc.values()):.4g}")
+
 
 
 def logic_level():
@@ -353,8 +493,11 @@ def main(argv):
             post_burst(folder, logic_level(), float(argv[1]), float(argv[2]))
         elif argv[:1] == ["long_run"] and len(argv) == 2:
             post_long_run(folder, logic_level(), int(argv[1]))
+        elif argv[:1] == ["band"]:
+            post_band(folder, logic_level())
         else:
-            raise MeasureError(f"usage: measure.py thd | wakeup | burst START STOP | long_run RUN_BIT (given {argv})")
+            raise MeasureError("usage: measure.py thd | wakeup | burst START STOP | long_run RUN_BIT | "
+                               f"band (given {argv})")
     except (MeasureError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -23,6 +23,8 @@ rhs hs_source hs 50
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 * The port stands for the EAM and its termination, whose rail sits at vdd when enabled.
 vport2 out 0 dc {vdd} ac 0 portnum 2 z0 50
+* an EAM's junction beside its termination, for the second load; 1 aF for the first
+ceam out 0 1e-18
 
 xdut in out vcc 0 en hs wadstack
 
@@ -42,11 +44,24 @@ let Rbase = 50
 wrs2p sparam.s2p
 .endc
 .include benches/sparam_figures.ctl
+.control
+set suffix = "_eam"
+alter ceam = 100f
+sp dec 40 1meg 110g
+.endc
+.include benches/sparam_figures.ctl
 
-* The same run with every npn13G2 at its own temperature rise from the wake-up transient.
+* The same runs with every npn13G2 at its own temperature rise from the wake-up transient.
 .include build/rise_apply.ctl
 .control
 set suffix = "_junction"
+alter ceam = 1e-18
+sp dec 40 1meg 110g
+.endc
+.include benches/sparam_figures.ctl
+.control
+set suffix = "_eam_junction"
+alter ceam = 100f
 sp dec 40 1meg 110g
 .endc
 .include benches/sparam_figures.ctl

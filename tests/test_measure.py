@@ -332,12 +332,16 @@ def test_burst_post_prints_the_edge(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", "3.0")
     write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(en)": enable, "v(xeam.rail)": rail})
+    write_wrdata(tmp_path / "stack.dat", stack_waveforms(time))
     assert measure.main(["burst", "25e-9", "35e-9"]) == 0
     printed = capsys.readouterr().out
     assert "bit_errors = 0\n" in printed
     # as in the PRBS7 edge test above
     assert float(printed.split("edge_settle_ns = ")[1].split()[0]) == pytest.approx(6.33, abs=0.05)
     assert float(printed.split("edge_excursion_v = ")[1].split()[0]) == pytest.approx(-0.27, abs=0.005)
+    # the stack over the judged window only: the pulse at 30 ns counts, the one at 40 ns does not
+    assert "data_vce_peak_v = 1.45\n" in printed
+    assert "data_vce_worst: cell2_q3\n" in printed
     # without en the edge can't be timed, and without the rail the EAM's voltage is unknown
     write_wrdata(tmp_path / "burst.dat", {"time": time, "v(out)": output, "v(xeam.rail)": rail})
     assert measure.main(["burst", "25e-9", "35e-9"]) == 1
@@ -352,14 +356,153 @@ def test_long_run_post_prints_its_figures(tmp_path, monkeypatch, capsys):
     keep = time < 40e-9
     enable = np.where(time > ENABLE, 3.3, 0.0)
     write_wrdata(tmp_path / "long_run.dat", {"time": time[keep], "v(out)": value[keep], "v(en)": enable[keep]})
+    write_wrdata(tmp_path / "stack.dat", {name: values[keep] for name, values in stack_waveforms(time).items()})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
     assert measure.main(["long_run", str(run_start)]) == 0
     printed = capsys.readouterr().out
     assert "long_run_errors = 0\n" in printed
     assert "long_run_bits = 172\n" in printed
+    # the data before the run (25 to 34.3 ns) holds the pulse at 30 ns
+    assert "data_vce_peak_v = 1.45\n" in printed
+    assert "data_emitter_greatest_ma = 2.5\n" in printed
+    # without the stack's file the post fails
+    (tmp_path / "stack.dat").unlink()
+    assert measure.main(["long_run", str(run_start)]) == 1
     # a run that would join its neighbours is refused
     assert measure.main(["long_run", "1707"]) == 1
+
+
+def stack_waveforms(time):
+    """Two cells of three devices at 1.1 V, cell 2's Q3 pulsed to 1.45 V at 30 ns and 1.7 V at
+    40 ns; cell 1's current per emitter rises from 1.75 to 2.5 mA at 30 ns."""
+    columns = {"time": time}
+    for cell in (1, 2):
+        for position in (1, 2, 3):
+            columns[f"cell{cell}_q{position}"] = np.full(time.shape, 1.1)
+        columns[f"cell{cell}_current_ma"] = np.full(time.shape, 14.0)
+        columns[f"cell{cell}_emitter_ma"] = np.full(time.shape, 1.75)
+    near = lambda instant: np.abs(time - instant) < 0.1e-9
+    columns["cell2_q3"] = np.where(near(30e-9), 1.45, np.where(near(40e-9), 1.7, 1.1))
+    columns["cell1_emitter_ma"] = np.where(near(30e-9), 2.5, 1.75)
+    columns["cell1_current_ma"] = 8 * columns["cell1_emitter_ma"]
+    return columns
+
+
+def test_read_wrdata_joins_complex_columns(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency v(out) v(out) cell1_q1\n 1e8 0.5 -0.25 0.3\n 1e9 1.0 2.0 0.4\n 1e10 0 1 0.5\n")
+    data = measure.read_wrdata(path)
+    assert data["v(out)"][1] == pytest.approx(1.0 + 2.0j)
+    assert data["cell1_q1"][2] == pytest.approx(0.5)
+    # one name in two places is not a complex vector
+    path.write_text(" frequency v(out) cell1_q1 v(out)\n 1e8 0.5 0.3 1\n 1e9 1.0 0.4 1\n 1e10 0 0.5 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def band_data(swings, dc, frequency=np.logspace(8, 10.6, 27)):
+    """An AC sweep in which each device's swing per volt of output is its function of frequency,
+    with the output itself falling as 1 / (1 + f / 20 GHz)."""
+    output = 2.0 / (1 + 1j * frequency / 20e9)
+    ac = {"frequency": frequency, "v(out)": output}
+    for name, swing in swings.items():
+        ac[name] = swing(frequency) * output * np.exp(0.7j)
+    return dict(dc), ac
+
+
+def test_band_peak_of_a_known_swing():
+    dc, ac = band_data({"cell1_q3": lambda f: 0.3 + 0.2 * (f > 9e9), "cell1_q1": lambda f: np.full(f.shape, 0.45)},
+                       {"cell1_q3": 1.1, "cell1_q1": 0.97})
+    peaks = measure.band_peaks(dc, ac, 1.0, 0.1e9, 35e9)
+    assert peaks["cell1_q3"][0] == pytest.approx(1.6)
+    assert peaks["cell1_q3"][1] >= 9e9
+    assert peaks["cell1_q1"][0] == pytest.approx(1.42)
+    # half the output swing halves the swing's share of the peak
+    assert measure.band_peaks(dc, ac, 0.5, 0.1e9, 35e9)["cell1_q3"][0] == pytest.approx(1.35)
+    # a band that stops below the rise leaves it out
+    assert measure.band_peaks(dc, ac, 1.0, 0.1e9, 8e9)["cell1_q3"][0] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
+def test_band_peak_at_a_tone_takes_the_worst_device(first, second):
+    dc, ac = band_data({"cell1_q2": lambda f: np.full(f.shape, first), "cell2_q2": lambda f: np.full(f.shape, second)},
+                       {"cell1_q2": 1.0, "cell2_q2": 1.0})
+    assert measure.band_peak_at(dc, ac, 1.0, 5e9) == pytest.approx(1.5)
+
+
+def test_band_without_a_level_or_outside_its_sweep_fails():
+    dc, ac = band_data({"cell1_q3": lambda f: np.full(f.shape, 0.3)}, {"cell2_q3": 1.1})
+    with pytest.raises(measure.MeasureError):
+        measure.band_peaks(dc, ac, 1.0, 0.1e9, 35e9)
+    dc, ac = band_data({"cell1_q3": lambda f: np.full(f.shape, 0.3)}, {"cell1_q3": 1.1})
+    with pytest.raises(measure.MeasureError):
+        measure.band_peaks(dc, ac, 1.0, 0.1e9, 110e9)
+    with pytest.raises(measure.MeasureError):
+        measure.band_peak_at(dc, ac, 1.0, 50e9)
+    with pytest.raises(measure.MeasureError):
+        measure.band_peaks({}, {"frequency": ac["frequency"], "v(out)": ac["v(out)"]}, 1.0, 0.1e9, 35e9)
+
+
+def write_band(folder, hs_level, eam=True):
+    time = np.linspace(0, 40e-9, 401)
+    warm_up = {"time": time, "v(hs)": np.full(time.shape, hs_level)}
+    for name, level in (("cell1_q1", 0.97), ("cell1_q2", 1.12), ("cell1_q3", 1.14)):
+        warm_up[name] = np.where(time > 38.5e-9, level, 0.5)
+    write_wrdata(folder / "band_dc.dat", warm_up)
+    for name, swing in (("band_ac.dat", 0.4), ("band_ac_eam.dat", 0.6))[:2 if eam else 1]:
+        frequency = np.logspace(8, np.log10(35e9), 30)
+        columns = {"frequency": frequency}
+        output = np.full(frequency.shape, 2.0)
+        columns["v(out)_re"], columns["v(out)_im"] = output, 0 * output
+        for device in ("cell1_q1", "cell1_q2", "cell1_q3"):
+            columns[device] = swing * output * (device == "cell1_q3") + 0.3 * output * (device != "cell1_q3")
+        names = ["frequency", "v(out)", "v(out)", "cell1_q1", "cell1_q2", "cell1_q3"]
+        rows = np.column_stack([columns[key] for key in
+                                ("frequency", "v(out)_re", "v(out)_im", "cell1_q1", "cell1_q2", "cell1_q3")])
+        (folder / name).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("hs_level, peak", [(3.3, 1.74), (0.0, 1.44)])
+def test_band_post_takes_the_range_and_the_worse_load(tmp_path, monkeypatch, capsys, hs_level, peak):
+    write_band(tmp_path, hs_level)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
+    assert measure.main(["band"]) == 0
+    printed = capsys.readouterr().out
+    # Q3 at 1.14 V swings 0.4 V per volt into 50 ohm and 0.6 V into the EAM
+    assert f"vce_band_v = {peak:.4g}\n" in printed
+    assert "vce_dc_peak_v = 1.14\n" in printed
+    assert "band_eam_worst: cell1_q3" in printed
+
+
+def test_band_post_without_its_second_load_fails(tmp_path, monkeypatch):
+    write_band(tmp_path, 3.3, eam=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
+    assert measure.main(["band"]) == 1
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_stack_extremes_in_a_window(late):
+    time = np.linspace(0, 50e-9, 5001)
+    columns = stack_waveforms(time)
+    peaks, currents = measure.stack_extremes(columns, 35e-9 if late else 25e-9, 45e-9 if late else 35e-9)
+    assert peaks["cell2_q3"] == pytest.approx(1.7 if late else 1.45)
+    assert peaks["cell1_q1"] == pytest.approx(1.1)
+    assert currents["cell1_emitter_ma"] == pytest.approx((1.75, 1.75 if late else 2.5))
+    assert currents["cell1_current_ma"][1] == pytest.approx(14 if late else 20)
+
+
+def test_stack_without_currents_or_devices_fails():
+    time = np.linspace(0, 50e-9, 501)
+    columns = stack_waveforms(time)
+    with pytest.raises(measure.MeasureError):
+        measure.stack_extremes({name: value for name, value in columns.items() if "_ma" not in name}, 25e-9, 35e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stack_extremes({name: value for name, value in columns.items() if "_q" not in name}, 25e-9, 35e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stack_extremes(columns, 45e-9, 55e-9)
 
 
 def test_long_run_post_with_a_missing_file_or_garbled_argument_fails(tmp_path, monkeypatch):

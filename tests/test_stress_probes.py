@@ -133,3 +133,56 @@ def test_off_block_names_every_npn(tmp_path):
     assert "alter @q.xdut.x2.xq1.qnpn13g2[off] = 1" in text
     assert "xm1" not in text
     assert text.splitlines()[1] == ".control" and text.splitlines()[-1] == ".endc"
+
+
+def stack_files(tmp_path, netlist):
+    files = [tmp_path / name for name in ("stack_vce.ctl", "stack_current.ctl", "stack_current.save")]
+    stress_probes.main([str(netlist), "--control", str(tmp_path / "c"), "--save", str(tmp_path / "s"),
+                        "--stack", *map(str, files)])
+    return [path.read_text() for path in files]
+
+
+def test_stack_blocks_name_each_device_by_cell_and_position(tmp_path):
+    voltages, currents, save = stack_files(tmp_path, CASES / "stack_cells.spice")
+    assert "let cell1_q3 = v(out) - v(xdut.xcell1.n2)" in voltages
+    assert "let cell2_q1 = v(xdut.xcell2.n1) - v(xdut.xcell2.e1)" in voltages
+    assert "set stack_vectors = ( cell1_q1 cell1_q2 cell1_q3 cell2_q1 cell2_q2 cell2_q3 )" in voltages
+    assert "let cell2_emitter_ma = cell2_current_ma/8" in currents
+    assert ".save @q.xdut.xcell1.xq1.qnpn13g2[ie]" in save
+    assert "xq2" not in currents + save
+
+
+def test_stack_without_a_whole_stack_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text((CASES / "stack_cells.spice").read_text().replace("XQ2 n2 va n1 gnd npn13G2 Nx=8\n", ""))
+    with pytest.raises(ValueError):
+        stack_files(tmp_path, broken)
+    with pytest.raises(ValueError):
+        stack_files(tmp_path, CASES / "stress_cell.spice")
+
+
+def test_cell_current_is_positive_and_shared_by_the_emitters(tmp_path):
+    _, currents, save = stack_files(tmp_path, CASES / "stack_cells.spice")
+    (tmp_path / "current.ctl").write_text(currents)
+    (tmp_path / "current.save").write_text(save)
+    deck = tmp_path / "cells.sp"
+    deck.write_text(
+        "stack currents of two cells\n"
+        ".model plain npn\n"
+        ".subckt npn13g2 c b e bn nx=1\nqnpn13g2 c b e plain\n.ends\n"
+        f".include {CASES / 'stack_cells.spice'}\n"
+        f".include {tmp_path / 'current.save'}\n"
+        "vin in 0 0.9\nvout out 0 3.4\nvhs hs 0 1.9\nvcc vcc 0 2.8\nven en 0 0\n"
+        "xdut in out vcc 0 en hs wadstack\n"
+        ".control\ntran 0.1n 1n\n.endc\n"
+        f".include {tmp_path / 'current.ctl'}\n"
+        ".control\n"
+        "let first = cell1_current_ma[5]\nlet second = cell2_current_ma[5]\nlet per_emitter = cell1_emitter_ma[5]\n"
+        'echo "first = $&first"\necho "second = $&second"\necho "per_emitter = $&per_emitter"\n.endc\n.end\n')
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ", 1) for line in run.stdout.splitlines()
+                   if line.split(" = ")[0] in ("first", "second", "per_emitter"))
+    assert float(figures["first"]) == pytest.approx(8.0, rel=1e-3)
+    assert float(figures["second"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(figures["per_emitter"]) == pytest.approx(1.0, rel=1e-3)

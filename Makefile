@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(foreach cell,gain_cell stack_bias bias_gen core,build/layout/$(cell).gds)
 
-.PHONY: all netlists layout plot blocks test unit signoff crossings nodesets records curves safe-input clean
+.PHONY: all netlists layout plot schematics blocks test unit signoff crossings nodesets records curves safe-input clean
 
 all: netlists layout
 	@for bench in $(MAIN_BENCHES); do \
@@ -85,6 +85,16 @@ plot: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@ 1400
+
+# pictures of the leaf schematics for the documents, committed with their generator
+SCHEMATICS := $(CELLS:%=doc/%.png)
+WIDTH_gain_cell := 1200
+WIDTH_stack_bias := 1500
+WIDTH_bias_gen := 1600
+schematics: $(SCHEMATICS)
+
+$(SCHEMATICS): doc/%.png: xschem/%.sch xschem/export_png.sh
+	xschem/export_png.sh $< $@ $(WIDTH_$*)
 
 blocks: netlists
 	signoff sim $(CONFIG) gain_cell_block --corner tt --samples 0

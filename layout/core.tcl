@@ -624,13 +624,11 @@ proc draw_bias_gen_body {} {
     # replica first, so that it stands beside the cells' Q1 at the same height; the sink beside it
     npn replica_collector replica_base replica_emitter
     npn vbias replica_base sink_emitter 3
-    # The copies of Re in one segment each: every further segment adds the contact resistance
-    # of its ends, which once raised the cell current 1.7 % over the schematic's.
-    resistor rppd 2 2.02 1 replica_emitter replica_middle
-    resistor rhigh 4 1.275 1 replica_middle gnd
-    resistor rppd 6 2.02 1 sink_emitter sink_middle
-    resistor rhigh 12 1.275 1 sink_middle gnd
-    resistor rppd 1 9.4 1 replica_collector replica_base
+    # The emitter resistors in one segment each: every further segment adds the contact
+    # resistance of its ends, which once raised the cell current 1.7 % over the schematic's.
+    resistor rhigh 4 2.1 1 replica_emitter gnd
+    resistor rhigh 12 2.1 1 sink_emitter gnd
+    resistor rppd 1 60 3 replica_collector replica_base
     mos nmos 50 0.45 5 replica_collector replica_gate replica_gate
     substrate_tie
     # follower and vbias
@@ -646,22 +644,22 @@ proc draw_bias_gen_body {} {
     # mirrors from the reference: units interleaved about the input, dummies at the ends
     well_start
     well_tie rail
-    mos pmos 2 0.5 1 rail rail rail
-    foreach unit {h l h l t h l h l t h l h m h l h t l h l h t l h l i} {
+    mos pmos 2.7 0.75 1 rail rail rail
+    foreach unit {h l h l t h l h l t h l m h l t h l h l t h l h l i} {
         switch $unit {
             t {well_tie rail}
-            h {mos pmos 2.1 0.5 1 high_leg replica_gate mirror_gate}
-            l {mos pmos 1.8 0.5 1 rail replica_gate mirror_gate}
-            m {mos pmos 10 0.5 1 rail mirror_gate mirror_gate}
-            i {mos pmos 2 0.5 1 rail iref mirror_gate}
+            h {mos pmos 3.15 0.75 1 high_leg replica_gate mirror_gate}
+            l {mos pmos 2.7 0.75 1 rail replica_gate mirror_gate}
+            m {mos pmos 15 0.75 1 rail mirror_gate mirror_gate}
+            i {mos pmos 3 0.75 1 rail iref mirror_gate}
         }
     }
-    mos pmos 2 0.5 1 rail rail rail
+    mos pmos 2.7 0.75 1 rail rail rail
     well_tie rail
     # start-up kick of the mirror gate, into disable
     mos pmos 8 0.5 1 mirror_gate disable replica_gate
     mos pmos 0.45 1 1 rail mirror_gate enable_gate
-    mos pmos 30 0.45 3 rail high_leg range_low
+    mos pmos 60 0.45 6 rail high_leg range_low
     # a tie's rail rise on each side of the enable_gate rise, which kicked the node beside it
     well_tie rail
     mos pmos 0.45 1 1 rail high_leg enable_gate
@@ -687,7 +685,8 @@ proc draw_bias_gen_body {} {
     # start-up kick of the follower's gate, beside Mreference so that reference_gate stays short
     mos nmos 4 0.45 1 replica_gate rail reference_gate
     mos nmos 10 1 1 ptat_base rail ptat_gate
-    resistor rppd 2 4 1 reference_base ptat_base
+    resistor rsil 2 48 3 reference_base ptat_middle
+    resistor rppd 2 2.8 1 ptat_middle ptat_base
     resistor rppd 1 13.3 1 ptat_base gnd
     # logic pins and their inverters
     resistor rppd 0.5 9.6 1 en enable_gate

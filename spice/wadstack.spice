@@ -31,30 +31,33 @@ xlout0 col_end tap_out1 inductor_q inductance=113.5p f1=10g f2=35g
 xlout1 tap_out1 tap_out2 inductor_q inductance=227p f1=10g f2=35g
 xlout2 tap_out2 tap_out3 inductor_q inductance=227p f1=10g f2=35g
 xlout3 tap_out3 tap_out4 inductor_q inductance=227p f1=10g f2=35g
-xlout4 tap_out4 line inductor_q inductance=113.5p f1=10g f2=35g
+xlout4 tap_out4 line inductor_q inductance=65p f1=10g f2=35g
 
-* line padding to 91 fF a section with the cell and its wiring
+* line padding to 91 fF a section with the cell and its wiring, more on the last tap
 * These plates stay cap_cmim: the kit's RF model starts at 7 um plates, and their bottom plate
 * sits on gnd, where the substrate parasitic of cap_rfcmim has nothing across it.
-xpad_in1 tap_in1 gnd cap_cmim w=5.4u l=5.4u m=1
-xpad_in2 tap_in2 gnd cap_cmim w=5.4u l=5.4u m=1
-xpad_in3 tap_in3 gnd cap_cmim w=5.4u l=5.4u m=1
-xpad_in4 tap_in4 gnd cap_cmim w=5.4u l=5.4u m=1
-xpad_out1 tap_out1 gnd cap_cmim w=6.3u l=6.3u m=1
-xpad_out2 tap_out2 gnd cap_cmim w=6.3u l=6.3u m=1
-xpad_out3 tap_out3 gnd cap_cmim w=6.3u l=6.3u m=1
-xpad_out4 tap_out4 gnd cap_cmim w=6.3u l=6.3u m=1
+xpad_in1 tap_in1 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_in2 tap_in2 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_in3 tap_in3 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_in4 tap_in4 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_out1 tap_out1 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_out2 tap_out2 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_out3 tap_out3 gnd cap_cmim w=2.58u l=2.58u m=1
+xpad_out4 tap_out4 gnd cap_cmim w=4u l=4u m=1
 
 * choke and feed
 * The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V. It is 5.4 ohm, not
 * 4.5, because the EAM's termination now feeds the line too and would lift it by 35 mV.
-xchoke line feed inductor_q inductance=47n f1=0.1g f2=1g
+* 48 nH keeps the low corner under 105 MHz at tt with the cell current held at 14 mA.
+xchoke line feed inductor_q inductance=48n f1=0.1g f2=1g
 xrfeed feed supply gnd rsil w=20u l=13.9u m=1 b=0
 
 * DC-coupled output
-* The pad and the line node's wiring would load the line's end as one lumped capacitance; the
-* 100 pH makes them a pi section, which keeps 43 GHz at slow_hot where the plain node gives 27 GHz.
-xlout_pad line out inductor_q inductance=100p f1=10g f2=35g
+* The end is a pi section of 65 pH, a 24 fF plate on line and 125 pH to the pad, sized for the
+* EAM's 100 fF beside its 50 ohm as well as for 50 ohm alone. The core's line port adds a few fF:
+* the ladder's top resistor is drawn at the port, so the track behind it carries vb.
+xpad_line line gnd cap_cmim w=4u l=4u m=1
+xlout_pad line out inductor_q inductance=125p f1=10g f2=35g
 
 * damped vcc decoupling, 28 x 7.35 pF
 * The 3 ohm in series damps the bench feed's 0.5 nH near 1 GHz.

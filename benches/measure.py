@@ -443,7 +443,8 @@ def post_long_run(folder, vlogic, run_start):
 
 
 # The band's DC levels are the last nanosecond of the enabled warm-up, and its estimate covers
-# the band that 50 Gb/s NRZ fills; the tones are those of the transient check.
+# the band that 50 Gb/s NRZ fills; the tones are those of the transient check. The first load is
+# the specification's 50 ohm, whose worst is vce_band_v; the EAM's 100 fF beside it is printed too.
 BAND = (0.1e9, 35e9)
 BAND_TONES = {"5g": 5e9, "12g5": 12.5e9, "25g": 25e9}
 BAND_LOADS = {"50ohm": "band_ac.dat", "eam": "band_ac_eam.dat"}
@@ -458,7 +459,7 @@ def post_band(folder, vlogic):
     end = warm_up["time"][-1]
     dc = dc_levels(warm_up, end - 1e-9, end)
     output_peak = OUTPUT_PEAK[int(warm_up["v(hs)"][-1] > vlogic / 2)]
-    worst_of_loads = None
+    worst_of_loads = {}
     for load, name in BAND_LOADS.items():
         ac = read_wrdata(folder / name, ("frequency", "v(out)"))
         peaks = band_peaks(dc, ac, output_peak, *BAND)
@@ -468,9 +469,8 @@ def post_band(folder, vlogic):
         print(f"band_{load}_worst: {worst} at {frequency / 1e9:.3g} GHz")
         for tag, tone in BAND_TONES.items():
             print(f"vce_band_{load}_{tag}_v = {band_peak_at(dc, ac, output_peak, tone):.4g}")
-        if worst_of_loads is None or peak > worst_of_loads:
-            worst_of_loads = peak
-    print(f"vce_band_v = {worst_of_loads:.4g}")
+        worst_of_loads[load] = peak
+    print(f"vce_band_v = {worst_of_loads['50ohm']:.4g}")
     print(f"vce_dc_peak_v = {max(dc.values()):.4g}")
 
 

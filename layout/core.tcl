@@ -53,113 +53,136 @@ proc stack {bottom top x1 y1 x2 y2} {
 
 # Gain cell
 #
-# Q1, Q2 and Q3 (npn13G2, Nx = 8) share one column, Q1's origin at 0 0. In each device the
+# Q1, Q2 and Q3 (npn13G2, Nx = 10) share one column, Q1's origin at 0 0. In each device the
 # emitter strip is Metal2 at y -0.785..0.77, the collector strip Metal1 at 1.02..1.46 and the
-# base strip Metal1 at -1.26..-1.02, all about x -0.95..13.9; its pSD reaches x -3.35..16.3
-# and y -3.33..3.78.
+# base strip Metal1 at -1.26..-1.02, all about x -0.95..17.6; its pSD reaches x -3.35..20.0
+# and y -3.33..3.78. Right of the column stand the base stacks, then C2 and C3 over a gnd
+# plate, then C2top and C3top over a plate on out.
 
 set device_pitch 7.5
 set cell_top 24.0
 set cell_bottom -34.0
+# right end of the devices' strips, 1.85 um an emitter beyond the Nx = 8 device's
+set strip_right [expr {13.925 + 2 * 1.85}]
+set gain_cell_right 41.5
 
 # The body has no labels, so the core can hold four of it.
 proc draw_gain_cell_body {} {
-    global device_pitch cell_top cell_bottom
+    global device_pitch cell_top cell_bottom strip_right gain_cell_right
     load gain_cell_body -quiet
     set y1 0
     set y2 $device_pitch
     set y3 [expr {2 * $device_pitch}]
+    set right $strip_right
     # pSD of neighbours at least 0.31 um apart (pSD.b)
-    place npn13g2_nx8 0 $y1 Q1
-    place npn13g2_nx8 0 $y2 Q2
-    place npn13g2_nx8 0 $y3 Q3
+    place npn13g2_nx10 0 $y1 Q1
+    place npn13g2_nx10 0 $y2 Q2
+    place npn13g2_nx10 0 $y3 Q3
 
     # Bases widened down to 1.28 um of Metal1, for a small base resistance
     foreach y [list $y1 $y2 $y3] {
-        rect metal1 -0.975 [expr {$y - 2.3}] 13.925 [expr {$y - 1.02}]
+        rect metal1 -0.975 [expr {$y - 2.3}] $right [expr {$y - 1.02}]
     }
 
     # Straps: collector of each device to the emitter of the one above
     # The plate starts 0.23 um above the lower emitter strip (Metal2 space 0.21 um).
     foreach ylow [list $y1 $y2 $y3] {
-        rect via1 -0.8 [expr {$ylow + 1.05}] 13.75 [expr {$ylow + 1.43}]
+        rect via1 -0.8 [expr {$ylow + 1.05}] [expr {$right - 0.175}] [expr {$ylow + 1.43}]
     }
     foreach ylow [list $y1 $y2] {
         set yup [expr {$ylow + $device_pitch}]
-        rect metal2 -0.925 [expr {$ylow + 1.0}] 13.875 [expr {$yup - 0.785}]
+        rect metal2 -0.925 [expr {$ylow + 1.0}] [expr {$right - 0.05}] [expr {$yup - 0.785}]
     }
 
     # out: Q3's collector up to TopMetal2 at the top edge
-    rect metal2 -0.925 [expr {$y3 + 1.0}] 13.875 [expr {$y3 + 6.0}]
+    rect metal2 -0.925 [expr {$y3 + 1.0}] [expr {$right - 0.05}] [expr {$y3 + 6.0}]
     stack 2 7 1.5 [expr {$y3 + 2.0}] 11.5 [expr {$y3 + 5.5}]
     rect metal7 1.0 [expr {$y3 + 1.5}] 12.0 $cell_top
 
     # Re (rppd 40 by 2.255 um) under Q1, centred on it
-    set xr -13.525
+    set xr [expr {($right - 0.975) / 2 - 20.0}]
     set yr -8.06
     place rppd_w40_l2p255 $xr $yr Re
     set ytop [expr {$yr + 2.255 + 0.28}]
     set ybottom [expr {$yr - 0.28}]
     rect via1 [expr {$xr + 0.3}] [expr {$ytop - 0.11}] [expr {$xr + 39.7}] [expr {$ytop + 0.11}]
     rect metal2 [expr {$xr + 0.2}] [expr {$ytop - 0.25}] [expr {$xr + 39.8}] [expr {$ytop + 0.25}]
-    rect metal2 -0.9 [expr {$ytop - 0.25}] 13.85 -0.785
+    rect metal2 -0.9 [expr {$ytop - 0.25}] [expr {$right - 0.075}] -0.785
     # Metal3 doubles the strap for the cell's 14 mA.
-    stack 2 3 1.6 [expr {$ytop + 0.1}] 11.35 -1.0
+    stack 2 3 1.6 [expr {$ytop + 0.1}] [expr {$right - 2.575}] -1.0
     # bottom contact straight down to the gnd bus
     rect via1 [expr {$xr + 0.3}] [expr {$ybottom - 0.11}] [expr {$xr + 39.7}] [expr {$ybottom + 0.11}]
     rect metal2 [expr {$xr + 0.2}] -30.05 [expr {$xr + 39.8}] [expr {$ybottom + 0.25}]
 
+    # Ce (6.83 um) under Re's strap: its top plate up to the emitter strap on TopMetal1, its
+    # bottom plate down to Re's gnd sheet
+    place cmim_w6p83 1.0 -18.665 Ce
+    stack 3 6 3.2 -4.8 6.8 -1.8
+    rect metal6 3.0 -12.5 7.0 -1.8
+    rect metal5 1.5 -21.0 7.5 -18.6
+    stack 2 5 2.0 -20.8 7.0 -19.8
+
     # gnd bus on Metal2 along the bottom, with substrate ties under it
     set xleft -13.0
-    set xright 34.0
+    set xright $gain_cell_right
     rect metal2 $xleft $cell_bottom $xright -30.05
-    foreach x {-10.0 -1.0 16.0 25.0} {
+    foreach x {-10.0 -1.0 16.0 25.0 33.5} {
         place ptap_w8_l1 $x -33.5
         rect via1 [expr {$x + 0.3}] -33.35 [expr {$x + 7.7}] -32.65
     }
     # TopMetal1 over the bus carries the return current of all four cells in the core.
     rect metal6 $xleft $cell_bottom $xright -30.5
-    foreach x {-12.0 -4.5 3.0 10.5 20.5 27.5} {
+    foreach x {-12.0 -4.5 3.0 10.5 20.5 27.5 35.0} {
         stack 2 6 $x -33.5 [expr {$x + 5.0}] -31.0
     }
 
     # in: Q1's base from its right end straight down to TopMetal2 at the bottom edge
     # TopVia2 needs 1.9 um of via area each way.
-    rect metal1 13.925 -3.6 19.9 -1.02
-    stack 1 7 17.4 -3.4 19.4 -1.2
-    rect metal7 16.9 $cell_bottom 19.9 -0.7
+    set x_stack [expr {$right + 3.475}]
+    rect metal1 $right -3.6 [expr {$x_stack + 2.5}] -1.02
+    stack 1 7 $x_stack -3.4 [expr {$x_stack + 2.0}] -1.2
+    rect metal7 [expr {$x_stack - 0.5}] $cell_bottom [expr {$x_stack + 2.5}] -0.7
 
-    # Bases of Q2 and Q3: rppd at the left end, MIM at the right end
+    # Bases of Q2 and Q3: rppd at the left end, a stack at the right end up to TopMetal1, which
+    # joins the top plates of the base's capacitor to gnd and of its capacitor from out
     # Each rppd's top contact lines up with its base strip; its bottom contact takes the bias.
     set xres -6.6
-    # C3's top plate stands 1.7 um above C2's, over the 1.64 um of TM1.b.
-    foreach {name y c_device c_x c_y} [list \
-            2 $y2 cmim_w7p5_l7p5 21.0 1.6 \
-            3 $y3 cmim_w2p8_l2p8 21.0 12.1] {
-        set yres [expr {$y - 1.92}]
-        place rppd_w2_l0p5 $xres $yres R$name
-        rect metal1 [expr {$xres + 1.0}] [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]
-        # base to the MIM's top plate (TopMetal1) through a stack at the right end
-        rect metal1 13.925 [expr {$y - 2.3}] 19.4 [expr {$y - 0.4}]
-        stack 1 6 17.4 [expr {$y - 2.1}] 19.4 [expr {$y - 0.6}]
-        place $c_device $c_x $c_y C$name
-        rect metal6 16.9 [expr {$y - 2.6}] [expr {$c_x + 1.5}] [expr {$y - 0.1}]
+    set length 2.05
+    set x_ground 24.7
+    set x_out 34.2
+    foreach {name y c_y top_y top_device} [list \
+            2 $y2 1.6 4.5 cmim_w2p065 \
+            3 $y3 11.0 11.0 cmim_w5p83] {
+        set yres [expr {$y - 1.14 - 0.28 - $length}]
+        place rppd_w1_l2p05 $xres $yres R$name
+        rect metal1 [expr {$xres + 0.5}] [expr {$y - 1.26}] -0.975 [expr {$y - 1.02}]
+        rect metal1 $right [expr {$y - 2.3}] [expr {$x_stack + 2.0}] [expr {$y - 0.4}]
+        stack 1 6 $x_stack [expr {$y - 2.1}] [expr {$x_stack + 2.0}] [expr {$y - 0.6}]
+        rect metal6 [expr {$x_stack - 0.5}] [expr {$y - 2.6}] [expr {$x_out + 2.1}] [expr {$y - 0.1}]
+        place [expr {$name == 2 ? "cmim_w7p53" : "cmim_w5p775"}] $x_ground $c_y C$name
+        place $top_device $x_out $top_y C${name}top
     }
 
-    # MIM bottom plates: one Metal5 plate under both, down to the gnd bus at the right edge
-    rect metal5 20.4 1.0 $xright 16.2
-    stack 2 5 31.0 1.5 33.6 16.0
-    rect metal2 31.0 $cell_bottom 33.6 16.0
-    # substrate tie beside the gnd strap
-    place ptap_w1_l8 29.5 -6.0
-    rect via1 29.65 -5.7 30.35 1.7
-    rect metal2 29.4 -6.0 33.6 2.0
+    # bottom plates of C2 and C3 on one gnd plate, down at its foot to a strap from the gnd bus
+    rect metal5 [expr {$x_ground - 0.6}] 1.0 [expr {$x_ground + 8.13}] 17.37
+    rect metal2 29.0 $cell_bottom 31.6 1.0
+    stack 2 5 29.2 -0.6 31.4 0.8
+    rect metal5 28.9 -0.9 31.7 1.1
+    # substrate tie beside the strap
+    place ptap_w1_l8 32.2 -8.0
+    rect via1 32.35 -7.7 33.05 -0.3
+    rect metal2 31.6 -8.0 33.3 0.0
+
+    # bottom plates of C2top and C3top on one plate, up to out on TopMetal2 across the top
+    rect metal5 [expr {$x_out - 0.6}] 3.9 [expr {$x_out + 6.43}] 21.8
+    stack 5 7 [expr {$x_out + 0.8}] 19.3 [expr {$x_out + 5.0}] 21.3
+    rect metal7 1.0 18.8 [expr {$x_out + 5.5}] 21.8
 
     # va and vb: bottom contact of each rppd to a Metal3 line up to the top edge
     foreach {y x_line} [list $y2 -9.4 $y3 -12.0] {
-        set ycontact [expr {$y - 1.92 - 0.28}]
-        rect via1 [expr {$xres + 0.1}] [expr {$ycontact - 0.13}] [expr {$xres + 1.9}] [expr {$ycontact + 0.13}]
-        rect metal2 $x_line [expr {$ycontact - 0.3}] [expr {$xres + 2.0}] [expr {$ycontact + 0.3}]
+        set ycontact [expr {$y - 1.14 - 0.28 - $length - 0.28}]
+        rect via1 [expr {$xres + 0.2}] [expr {$ycontact - 0.13}] [expr {$xres + 0.8}] [expr {$ycontact + 0.13}]
+        rect metal2 $x_line [expr {$ycontact - 0.3}] [expr {$xres + 0.9}] [expr {$ycontact + 0.3}]
         stack 2 3 [expr {$x_line + 0.1}] [expr {$ycontact - 0.25}] [expr {$x_line + 1.3}] [expr {$ycontact + 0.25}]
         rect metal3 $x_line [expr {$ycontact - 0.3}] [expr {$x_line + 1.4}] $cell_top
     }
@@ -167,10 +190,11 @@ proc draw_gain_cell_body {} {
 
 # The gain cell alone, with its ports labelled, for its own checks
 proc draw_gain_cell {} {
-    global cell_top cell_bottom
+    global cell_top cell_bottom strip_right
     load gain_cell -quiet
     place gain_cell_body 0 0
-    pin in metal7 16.9 $cell_bottom 19.9 [expr {$cell_bottom + 3.0}]
+    set x_in [expr {$strip_right + 2.975}]
+    pin in metal7 $x_in $cell_bottom [expr {$x_in + 3.0}] [expr {$cell_bottom + 3.0}]
     pin out metal7 1.0 [expr {$cell_top - 3.0}] 12.0 $cell_top
     pin va metal3 -9.4 [expr {$cell_top - 1.4}] -8.0 $cell_top
     pin vb metal3 -12.0 [expr {$cell_top - 1.4}] -10.6 $cell_top
@@ -500,7 +524,7 @@ proc reserve {net y} {
 }
 
 # stack_bias: the supply switch and its drive, the ladder from the line
-set stack_bias_ports {gnd vcc supply line en vbias va vb}
+set stack_bias_ports {gnd vcc supply en vbias va vb}
 proc draw_stack_bias_body {} {
     global cursor stack_bias_ports stack_bias_tracks stack_bias_right channel_right channel_top
     global switch_bus stack_bias_pins
@@ -538,25 +562,32 @@ proc draw_stack_bias_body {} {
     resistor rhigh 0.5 743 15 vcc cascode_gate
     resistor rhigh 0.5 270 5 cascode_gate gnd
     resistor rhigh 0.5 676 13 vcc supply
-    # ladder
-    resistor rppd 2 1.423 1 line vb
-    resistor rppd 2 1.208 1 vb shift_top
-    resistor rppd 4 0.686 1 shift_top shift_anode
-    npn shift_anode shift_anode va
+    # ladder below vb: the level shift and the foot are Vbe multipliers
+    resistor rppd 2 1.227 1 vb shift_top
+    npn shift_top shift_base va 2
+    resistor rsil 0.5 255.1 15 shift_top shift_base
+    resistor rppd 1 61.64 3 shift_base va
     mim 57.7 shift_top va
-    resistor rppd 4 0.639 1 va bottom_tap
-    mim 36.5 bottom_tap gnd
-    resistor rppd 2 2.654 1 bottom_tap bottom_diode
-    npn bottom_diode bottom_diode diode_middle
-    npn diode_middle diode_middle gnd
+    resistor rppd 10 0.5773 1 va bottom_tap
+    npn bottom_tap foot_base foot_middle 8
+    resistor rsil 0.5 339.1 15 bottom_tap foot_base
+    resistor rppd 1 30.68 3 foot_base foot_middle
+    npn foot_middle foot_middle gnd 8
+    resistor rppd 2 3.2 1 supply inject_anode
+    npn inject_anode inject_anode bottom_tap 2
     substrate_tie
     # columns to the switch, whose joints run under it at these heights
     set jogs {vcc 5.5 switch_gate 4.3 cascode_gate 3.1 supply 1.9}
     foreach {net y} $jogs {
         set column($net) [reserve $net $y]
     }
+    # Rtop last, beside the line port: a line track across the block put 75 fF on the collector
+    # line's end, where the track behind Rtop carries vb.
+    resistor rppd 2 2.199 1 line vb
     set stack_bias_tracks [channel $stack_bias_ports]
     set stack_bias_right $channel_right
+    set y [track $stack_bias_tracks line]
+    rect metal3 [expr {$cursor - 3.5}] [expr {$y - 0.25}] $channel_right [expr {$y + 0.25}]
 
     # switch: upper device, the shared middle bus, lower device
     set y_switch 12.0
@@ -626,8 +657,8 @@ proc draw_bias_gen_body {} {
     npn vbias replica_base sink_emitter 3
     # The emitter resistors in one segment each: every further segment adds the contact
     # resistance of its ends, which once raised the cell current 1.7 % over the schematic's.
-    resistor rhigh 4 2.1 1 replica_emitter gnd
-    resistor rhigh 12 2.1 1 sink_emitter gnd
+    resistor rhigh 4 1.93 1 replica_emitter gnd
+    resistor rhigh 12 1.93 1 sink_emitter gnd
     resistor rppd 1 60 3 replica_collector replica_base
     mos nmos 50 0.45 5 replica_collector replica_gate replica_gate
     substrate_tie
@@ -644,17 +675,17 @@ proc draw_bias_gen_body {} {
     # mirrors from the reference: units interleaved about the input, dummies at the ends
     well_start
     well_tie rail
-    mos pmos 2.7 0.75 1 rail rail rail
+    mos pmos 2.84 0.75 1 rail rail rail
     foreach unit {h l h l t h l h l t h l m h l t h l h l t h l h l i} {
         switch $unit {
             t {well_tie rail}
-            h {mos pmos 3.15 0.75 1 high_leg replica_gate mirror_gate}
-            l {mos pmos 2.7 0.75 1 rail replica_gate mirror_gate}
+            h {mos pmos 3.01 0.75 1 high_leg replica_gate mirror_gate}
+            l {mos pmos 2.84 0.75 1 rail replica_gate mirror_gate}
             m {mos pmos 15 0.75 1 rail mirror_gate mirror_gate}
             i {mos pmos 3 0.75 1 rail iref mirror_gate}
         }
     }
-    mos pmos 2.7 0.75 1 rail rail rail
+    mos pmos 2.84 0.75 1 rail rail rail
     well_tie rail
     # start-up kick of the mirror gate, into disable
     mos pmos 8 0.5 1 mirror_gate disable replica_gate
@@ -685,7 +716,7 @@ proc draw_bias_gen_body {} {
     # start-up kick of the follower's gate, beside Mreference so that reference_gate stays short
     mos nmos 4 0.45 1 replica_gate rail reference_gate
     mos nmos 10 1 1 ptat_base rail ptat_gate
-    resistor rsil 2 48 3 reference_base ptat_middle
+    resistor rsil 2 48 3 reference_base ptat_middle 3.0
     resistor rppd 2 2.8 1 ptat_middle ptat_base
     resistor rppd 1 13.3 1 ptat_base gnd
     # logic pins and their inverters
@@ -805,7 +836,7 @@ proc track {tracks net} {
 }
 
 proc draw_core {} {
-    global cell_pitch cell_top cell_bottom core_top tree bias_x riser
+    global cell_pitch cell_top cell_bottom core_top tree bias_x riser strip_right
     global stack_bias_tracks bias_gen_tracks stack_bias_right bias_gen_right bias_gen_top stack_bias_pins
     load core -quiet
     draw_cell_array
@@ -843,7 +874,8 @@ proc draw_core {} {
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$k * $cell_pitch}]
         set n [expr {$k + 1}]
-        pin tap_in$n metal7 [expr {$x + 16.9}] $cell_bottom [expr {$x + 19.9}] [expr {$cell_bottom + 3.0}]
+        set x_in [expr {$x + $strip_right + 2.975}]
+        pin tap_in$n metal7 $x_in $cell_bottom [expr {$x_in + 3.0}] [expr {$cell_bottom + 3.0}]
         pin tap_out$n metal7 [expr {$x + 1.0}] [expr {$core_top - 3.0}] [expr {$x + 12.0}] $core_top
     }
     pin gnd metal6 -13.0 $cell_bottom -10.0 [expr {$cell_bottom + 3.5}]

@@ -33,22 +33,21 @@ xlout2 tap_out2 tap_out3 inductor_q inductance=227p f1=10g f2=35g
 xlout3 tap_out3 tap_out4 inductor_q inductance=227p f1=10g f2=35g
 xlout4 tap_out4 line inductor_q inductance=65p f1=10g f2=35g
 
-* line padding to 91 fF a section with the cell and its wiring, more on the last tap
+* line padding to 91 fF a section with the cell and its wiring
+* The output taps need none: the cell with Nx 10, its dividers from the collector and their
+* plates carry about 90 fF. The last tap takes 15 fF more for the output's pi section.
 * These plates stay cap_cmim: the kit's RF model starts at 7 um plates, and their bottom plate
 * sits on gnd, where the substrate parasitic of cap_rfcmim has nothing across it.
 xpad_in1 tap_in1 gnd cap_cmim w=2.58u l=2.58u m=1
 xpad_in2 tap_in2 gnd cap_cmim w=2.58u l=2.58u m=1
 xpad_in3 tap_in3 gnd cap_cmim w=2.58u l=2.58u m=1
 xpad_in4 tap_in4 gnd cap_cmim w=2.58u l=2.58u m=1
-xpad_out1 tap_out1 gnd cap_cmim w=2.58u l=2.58u m=1
-xpad_out2 tap_out2 gnd cap_cmim w=2.58u l=2.58u m=1
-xpad_out3 tap_out3 gnd cap_cmim w=2.58u l=2.58u m=1
-xpad_out4 tap_out4 gnd cap_cmim w=4u l=4u m=1
+xpad_out4 tap_out4 gnd cap_cmim w=3.2u l=3.2u m=1
 
 * choke and feed
 * The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V. It is 5.4 ohm, not
 * 4.5, because the EAM's termination now feeds the line too and would lift it by 35 mV.
-* 48 nH keeps the low corner under 105 MHz at tt with the cell current held at 14 mA.
+* 48 nH, for the low corner with the cell current held near 14 mA at every corner
 xchoke line feed inductor_q inductance=48n f1=0.1g f2=1g
 xrfeed feed supply gnd rsil w=20u l=13.9u m=1 b=0
 

@@ -463,8 +463,8 @@ def write_band(folder, hs_level, eam=True):
         (folder / name).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
 
 
-@pytest.mark.parametrize("hs_level, peak", [(3.3, 1.74), (0.0, 1.44)])
-def test_band_post_takes_the_range_and_the_worse_load(tmp_path, monkeypatch, capsys, hs_level, peak):
+@pytest.mark.parametrize("hs_level, peak, eam_peak", [(3.3, 1.54, 1.74), (0.0, 1.34, 1.44)])
+def test_band_post_takes_the_range_and_each_load(tmp_path, monkeypatch, capsys, hs_level, peak, eam_peak):
     write_band(tmp_path, hs_level)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", "3.3")
@@ -472,6 +472,7 @@ def test_band_post_takes_the_range_and_the_worse_load(tmp_path, monkeypatch, cap
     printed = capsys.readouterr().out
     # Q3 at 1.14 V swings 0.4 V per volt into 50 ohm and 0.6 V into the EAM
     assert f"vce_band_v = {peak:.4g}\n" in printed
+    assert f"vce_band_eam_v = {eam_peak:.4g}\n" in printed
     assert "vce_dc_peak_v = 1.14\n" in printed
     assert "band_eam_worst: cell1_q3" in printed
 

@@ -20,11 +20,12 @@ def lossless(items):
     return items
 
 
-# ideal kit devices: DC block and decoupling large, terminations exact, pads for 50 ohm lines
+# ideal kit devices: DC block and decoupling large, terminations exact, pads for 50 ohm input taps;
+# the output taps have only the last one's plate and the one on line, as the netlist has
 PASSIVES = {
     "xrterm_in": ("resistor", 50.0), "xrterm_out": ("resistor", 50.0),
     **{f"xpad_in{k}": ("capacitor", 91e-15) for k in range(1, CELLS + 1)},
-    **{f"xpad_out{k}": ("capacitor", 91e-15) for k in range(1, CELLS + 1)},
+    "xpad_out4": ("capacitor", 15e-15), "xpad_line": ("capacitor", 24e-15),
     "xrfeed": ("resistor", 4.5), "xrdamp": ("resistor", 3.0), "xcdec": ("capacitor", 1e-9),
     "xrdamp_supply": ("resistor", 3.0), "xcdec_supply": ("capacitor", 1e-9),
 }

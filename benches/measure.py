@@ -341,6 +341,28 @@ def band_peak_at(dc, ac, output_peak, frequency):
                for name in stack_names(ac))
 
 
+def share_deviation(ac, frequency):
+    """Largest deviation of a stack device's swing from its cell's mean at one frequency, in
+    percent, interpolated, with the cell that has it."""
+    grid = ac["frequency"]
+    if not grid[0] <= frequency <= grid[-1]:
+        raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
+    cells = {}
+    for name in stack_names(ac):
+        cell = name.rsplit("_", 1)[0]
+        cells.setdefault(cell, []).append(float(np.interp(frequency, grid, np.abs(ac[name]))))
+    deviations = {}
+    for cell, swings in cells.items():
+        if len(swings) != 3:
+            raise MeasureError(f"{cell} has {len(swings)} stack devices in the data")
+        mean = sum(swings) / 3
+        if mean <= 0:
+            raise MeasureError(f"{cell} does not swing")
+        deviations[cell] = 100 * max(abs(swing / mean - 1) for swing in swings)
+    worst = max(deviations, key=deviations.get)
+    return deviations[worst], worst
+
+
 def dc_levels(data, start, stop):
     """Mean of every stack device's Vce from start to stop."""
     inside = window(data["time"], start, stop)
@@ -384,15 +406,15 @@ def run_folder():
     return Path(folder)
 
 
-def post_thd(folder):
-    for name, label in (("tone_hs.dat", "hs"), ("tone_lp.dat", "lp"), ("tone_clip.dat", "clip")):
-        data = read_wrdata(folder / name)
-        amplitudes = harmonic_amplitudes(data["time"], data["v(out)"], 1e9)
-        print(f"thd_{label}_pct = {thd_percent(amplitudes):.4g}")
-
-
 # the EAM sees out less its termination's rail
 RAIL = "v(xeam.rail)"
+
+
+def post_thd(folder):
+    for name, label in (("tone_hs.dat", "hs"), ("tone_lp.dat", "lp"), ("tone_clip.dat", "clip")):
+        data = read_wrdata(folder / name, ("v(out)", RAIL))
+        amplitudes = harmonic_amplitudes(data["time"], data["v(out)"] - data[RAIL], 1e9)
+        print(f"thd_{label}_pct = {thd_percent(amplitudes):.4g}")
 
 
 def post_wakeup(folder, vlogic):
@@ -450,6 +472,9 @@ BAND_TONES = {"5g": 5e9, "12g5": 12.5e9, "25g": 25e9}
 BAND_LOADS = {"50ohm": "band_ac.dat", "eam": "band_ac_eam.dat"}
 
 
+SHARE_TONE = 5e9
+
+
 # the specification's swing in each range: 2.0 Vpp high-swing, 1.0 Vpp low-power
 OUTPUT_PEAK = {1: 1.0, 0: 0.5}
 
@@ -471,6 +496,11 @@ def post_band(folder, vlogic):
             print(f"vce_band_{load}_{tag}_v = {band_peak_at(dc, ac, output_peak, tone):.4g}")
         worst_of_loads[load] = peak
     print(f"vce_band_v = {worst_of_loads['50ohm']:.4g}")
+
+    # shares in the driver where C2top over C2 and C3top over C3 set them, into 50 ohm
+    deviation, cell = share_deviation(read_wrdata(folder / BAND_LOADS["50ohm"]), SHARE_TONE)
+    print(f"share_dev_5g_pct = {deviation:.4g}")
+    print(f"share_dev_5g_worst: {cell}")
     print(f"vce_dc_peak_v = {max(dc.values()):.4g}")
 
 

@@ -1,14 +1,17 @@
 wadstack bias start-up from a slow supply ramp and from enable
 .include spice/wadstack.spice
 .include benches/eam_load.spice
+.include build/stress.save
 .param hs=1 ramp=1
 * The 1 Tohm shunts and every npn13G2 off at the start let the power-down operating point of the
 * second run converge with the switched supply, as in the wakeup bench.
 .option method=gear reltol=1e-4 rshunt=1e12
 .include build/npn_off.ctl
 
-* the supply ramps from 0 in 10 us with en high, or is up while en rises at 1 us
-vsupply supply 0 pwl(0 {vdd*(1 - ramp)} 10u {vdd})
+* The supply ramps from 0 in 200 us with en high, or is up while en rises at 1 us. The ramp is
+* no faster because Ccascode holds Mlower's gate low for about 0.1 ms while its source follows
+* vcc: in 50 us its gate to source reaches 3.64 V at slow_hot.
+vsupply supply 0 pwl(0 {vdd*(1 - ramp)} 200u {vdd})
 lsupply supply supply_r 0.5n
 rsupply supply_r vcc 0.2
 ven en_source 0 pwl(0 {vlogic*ramp} 1u {vlogic*ramp} 1.0002u {vlogic})
@@ -24,9 +27,22 @@ xeam out en_source supply 0 eam_load
 .save i(vsupply) v(vcc)
 
 .control
-tran 1n 13u 0 10n
-meas tran icc_ramp avg i(vsupply) from=12u to=13u
+* the step may grow to 100 ns on the slow ramp
+tran 1n 203u 0 100n
+meas tran icc_ramp avg i(vsupply) from=202u to=203u
 set icc_ramp = $&icc_ramp
+
+* stress over the whole ramp run
+let stress_window = time ge 0
+.endc
+.include build/stress.ctl
+.control
+if mos_peak < 0
+  echo "startup: no MOS device in the stress probes"
+  quit 1
+end
+echo "mos_peak_v = $&mos_peak"
+echo "mos_worst: $mos_worst"
 
 alterparam ramp = 0
 reset

@@ -32,14 +32,17 @@ xeam out en_source supply 0 eam_load
 set wr_singlescale
 set wr_vecnames
 
-* search the tone for a swing just above 2.0 Vpp, over the last four cycles
+* tone searched for just above 2.0 Vpp
+* The swing is taken across the EAM's 50 ohm, since its termination's rail carries some of the
+* tone. Every figure comes from 15 to 23 ns after the tone starts, once the stack has settled.
 let target = 2.01
 let level = 0.5
 let pass = 0
 while pass < 7
   alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
-  tran 2p 33n 0 2p
-  meas tran swing pp v(out) from=29n to=33n
+  tran 2p 48n 0 2p
+  let eam = v(out) - v(xeam.rail)
+  meas tran swing pp eam from=40n to=48n
   if abs(swing/target - 1) < 0.003
     break
   end
@@ -49,27 +52,27 @@ end
 echo "vout_hs_vpp = $&swing"
 echo "tone_hs_v = $&level"
 set level_hs = $&level
-meas tran icc_hs avg i(vsupply) from=29n to=33n
+meas tran icc_hs avg i(vsupply) from=40n to=48n
 set icc_hs = $&icc_hs
 let power_hs_mw = -1000*icc_hs*mean(v(supply))
 echo "power_hs_mw = $&power_hs_mw"
 
 * the share of the supply current that reaches the line through the EAM's termination
 let rail_current = (v(xeam.rail) - v(out))/50
-meas tran irail_hs avg rail_current from=29n to=33n
+meas tran irail_hs avg rail_current from=40n to=48n
 let irail_hs_ma = 1000*irail_hs
 echo "irail_hs_ma = $&irail_hs_ma"
 
 * DC levels at the pins: the output's mean, and the first tap's, which the input block couples to
-meas tran out_dc_v avg v(out) from=29n to=33n
-meas tran input_cm_v avg v(xdut.tap_in1) from=29n to=33n
-meas tran vcc_low min v(vcc) from=29n to=33n
-meas tran vcc_high max v(vcc) from=29n to=33n
+meas tran out_dc_v avg v(out) from=40n to=48n
+meas tran input_cm_v avg v(xdut.tap_in1) from=40n to=48n
+meas tran vcc_low min v(vcc) from=40n to=48n
+meas tran vcc_high max v(vcc) from=40n to=48n
 let vcc_ripple_mv = 1000*(vcc_high - vcc_low)
 echo "vcc_ripple_mv = $&vcc_ripple_mv"
-wrdata tone_hs.dat v(out)
-* stress over the last four cycles of the steady tone
-let stress_window = time ge 29e-9
+wrdata tone_hs.dat v(out) v(xeam.rail)
+* stress over the last eight cycles of the steady tone
+let stress_window = time ge 40e-9
 .endc
 .include build/stress.ctl
 .control
@@ -83,11 +86,12 @@ echo "vce_least_v = $&vce_least"
 * 2.0 Vpp level plus 3 dB
 let level = $level_hs*1.4125
 alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
-tran 2p 33n 0 2p
-meas tran swing_clip pp v(out) from=29n to=33n
+tran 2p 48n 0 2p
+let eam = v(out) - v(xeam.rail)
+meas tran swing_clip pp eam from=40n to=48n
 echo "vout_clip_vpp = $&swing_clip"
-wrdata tone_clip.dat v(out)
-let stress_window = time ge 29e-9
+wrdata tone_clip.dat v(out) v(xeam.rail)
+let stress_window = time ge 40e-9
 .endc
 .include build/stress.ctl
 .control
@@ -101,8 +105,9 @@ let level = $level_hs/2
 let pass = 0
 while pass < 7
   alter @vtone[sin] = [ 0 $&level 1e9 25e-9 ]
-  tran 2p 33n 0 2p
-  meas tran swing pp v(out) from=29n to=33n
+  tran 2p 48n 0 2p
+  let eam = v(out) - v(xeam.rail)
+  meas tran swing pp eam from=40n to=48n
   if abs(swing/target - 1) < 0.003
     break
   end
@@ -111,11 +116,11 @@ while pass < 7
 end
 echo "vout_lp_vpp = $&swing"
 echo "tone_lp_v = $&level"
-meas tran icc_lp avg i(vsupply) from=29n to=33n
+meas tran icc_lp avg i(vsupply) from=40n to=48n
 let lp_ratio_pct = 100*icc_lp/$icc_hs
 echo "lp_ratio_pct = $&lp_ratio_pct"
-wrdata tone_lp.dat v(out)
-let stress_window = time ge 29e-9
+wrdata tone_lp.dat v(out) v(xeam.rail)
+let stress_window = time ge 40e-9
 .endc
 .include build/stress.ctl
 .control

@@ -196,7 +196,7 @@ Review of the switched supply
 Review of the drawn core
 ------------------------
 
-The drawn core was measured under the data it will carry: long runs of identical bits, the burst's edge, the kit's RF capacitor model and a pad. Its findings are the first four lines. The changed plan for the output network then went to one fresh reviewer, with the specification alone, and its findings are lines R1 to R9. Figures in the fix column come from single-corner ``signoff sim`` runs on the extracted core, and the README gives those of the whole sign-off run.
+The drawn core was measured under the data it will carry: long runs of identical bits, the burst's edge, the kit's RF capacitor model and a pad. Its findings are the first four lines. The changed plan for the output network then went to one fresh reviewer, with the specification alone, and its findings are lines R1 to R9. The core was then measured across the band, under data at the specification's swing and into an EAM's capacitance; those findings are lines 5 to 8, and line 9 came from the runs of the new plan's drawn core. The changed plan for the stack (the cell's dividers, the ladder of Vbe multipliers, the output's pi section and the held cell current) went to a second fresh reviewer with the specification and the plan's netlists, and its findings are lines S1 to S9; it simulated the schematic, since the layout of that plan was not drawn yet. Figures in the fix column come from single-corner ``signoff sim`` runs on the extracted core, and the README gives those of the whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,73 @@ The drawn core was measured under the data it will carry: long runs of identical
      - minor
      - They stay ``cap_cmim`` (line 3).
      - ``spice/wadstack.spice``.
+   * - 5
+     - In the steady 5 GHz tone of ``wakeup`` at 2.0 Vpp, Q3 of the output cell reached 1.67 V at slow_hot; across the band, per volt of output, Q3 of cells 3 and 4 carried 0.64 to 0.67 V from 10 to 25 GHz and Q1 0.85 V at 0.1 GHz, about 1.78 V at 2.0 Vpp.
+     - serious
+     - The upper bases sat behind 100 ohm on va and vb, which all four cells share, and va's 2 pF was no AC ground at 0.1 GHz. Each upper base is now a divider from its own cell's collector (C3top 51 fF over C3 50 fF, C2top 6.4 fF over C2 85 fF), fed from va and vb through 600 ohm, and the ladder's level shift and foot are Vbe multipliers, flat with frequency without a large capacitor. The band's estimate is 1.528 to 1.583 V into 50 ohm at the four corners (high-swing range) and tones at tt give 1.556, 1.510 and 1.479 V at 5, 12.5 and 25 GHz. ``wakeup_vce`` moved to the wake-up ramp (line 9).
+     - Own rows ``vce_band`` (bench ``band``) and ``vce_tones`` (bench ``tones``, tt); ``wakeup_vce``, pending.
+   * - 6
+     - In a PRBS7 burst each cell's current swung from 1 to 32 mA, 4 mA per emitter at Nx 8, and Q3 of cells 3 and 4 reached 2.0 V; the fixed drive gave 2.05 V of eye swing at tt and 2.19 V at fast_hot.
+     - serious
+     - Partly fixed. The cells are Nx 10 and their current is held within 4 % of 14 mA over the corners (was 12.1 to 16.0 mA). At the EMF for 2.0 Vpp the peak is 1.605 and 1.662 V at tt and fast_hot, with 2.95 and 3.13 mA per emitter; at fast_hot the DC span of the output cell leaves about 80 mV over equal shares. A 10 ohm base resistor and a 50 fF Ce were tried (failure note on the stack under data). The burst's fixed drive still gives 1.66 to 1.70 V at slow_hot and fast_hot, since S21 at 10 GHz spreads from 11.4 to 13.1 dB.
+     - Own rows ``data_vce`` and ``data_current`` (bench ``long_run``, its data before the run), pending; ``burst_vce``, pending.
+   * - 7
+     - With 100 fF beside the 50 ohm load, the bandwidth fell to 23.7 GHz and S21 at 10 GHz to 9.93 dB at slow_hot; the core's ``line`` port carried 75.5 fF of wiring.
+     - serious
+     - The ladder's top resistor is drawn last in stack_bias, beside the port, so the track behind it carries vb; the port carries 8.8 fF. The line's end is a pi section of 65 pH, a 24 fF plate on ``line`` and 125 pH to the pad. Into the EAM's load the bandwidth is 45.9 GHz and S21 at 10 GHz 11.21 dB at slow_hot.
+     - Own rows ``s21_10g_eam`` and ``bw_3db_eam`` (second load of ``sparam``), every corner.
+   * - 8
+     - The leaf schematics were devices joined by net labels, with no drawn wire.
+     - moderate
+     - The three leaves are drawn with wires, the stack from ``out`` down to ground and the ladder as a ladder, and ``make schematics`` exports each to a PNG in ``doc/``.
+     - LVS of the core against the netlists of the drawn schematics (``signoff/core.toml``).
+   * - 9
+     - With Ce at 100 fF, mu fell to 0.63 at 67 GHz at tt; and Q1 reaches 1.607 V about 9 ns after ``en`` at slow_cold in the low-power range, while the cell current ramps up and va already stands at its level.
+     - serious
+     - Ce is 70 fF (mu at least 1.204 at every corner, both ranges). The wake-up peak is open (failure note on the stack under data).
+     - Row ``stability``; ``wakeup_vce``, pending.
+   * - S1
+     - ``mos_peak`` on the schematic: the drain of Mcurrent in stack_bias reaches 3.643 V at slow_hot and 3.603 V at fast_hot 2 to 3 ns after ``en`` rises, kicked by its gate as ``vbias`` rises from the -0.19 V to which the data pulls it in power-down.
+     - serious
+     - Not changed. On the extracted core the burst gives 3.590 V at slow_hot (10 mV of margin), as before this change.
+     - Row ``mos_peak`` at every corner.
+   * - S2
+     - ``lp_ratio`` at fast_hot is 55.8 %: the foot's injection through Rinject carries 3.2 mA at bcs and 4.0 V in both ranges.
+     - serious
+     - Rinject is 450 ohm (about 2 mA) and the low-power leg is 0.485 of the high-swing current (was 0.496): 54.80 % at fast_hot, with THD in the low-power range at 4.65 %.
+     - Row ``lp_ratio`` at every corner.
+   * - S3
+     - Under data the stack passes 1.6 V (1.727 V at fast_hot) and the cells pass 3 mA per emitter (3.21 mA), with the cell current at 15.2 mA, since the replica still matched Nx 8.
+     - serious
+     - The replica's and the sink's emitter resistors were trimmed for Nx 10 (13.6 to 14.2 mA over the corners in ``core_current``); the data rows are still missed (line 6).
+     - Own rows ``data_vce`` and ``data_current``, pending.
+   * - S4
+     - ``vce_band`` with the EAM's 100 fF reaches 1.705 to 1.786 V (Q2 of cell 3 at 35 GHz), where the output has rolled off and the third tap swings 1.3 times ``out``.
+     - moderate
+     - The row holds the specification's 50 ohm load, and ``band`` prints the estimate into the EAM apart (``vce_band_eam_v``, 1.58 to 1.72 V at the four corners); the datasheet states it. It is an estimate at full swing at 35 GHz, where 50 Gb/s NRZ carries little.
+     - Own row ``vce_band``; ``band.vce_band_eam_v`` printed.
+   * - S5
+     - The plan's benches could not run: the layout still held the Nx 8 cell, and the stored enabled nodeset held the old core's nets.
+     - moderate
+     - The core is drawn again (DRC clean, LVS match) and ``make nodesets`` stored the new enabled operating point.
+     - ``signoff/core.toml``; every bench on the extracted core.
+   * - S6
+     - The whole IP's MIM, core and top level, is about 371,500 um², 2.1 times a whole chip's recommended total; the kit's deck sees only the core's 155,800 um².
+     - moderate
+     - Not fixed here; this change adds about 2,400 um² (Cshift's new place and the cells' capacitors, less Cbottom and the output padding).
+     - None yet.
+   * - S7
+     - Qshift carries only 0.20 mA at slow_cold, and in PRBS7 at the 2.0 Vpp EMF it is cut off for 40 % of the data.
+     - moderate
+     - Not changed: Cshift (5 pF) carries the ladder's swing current across it, and the foot stays on.
+     - ``band`` and the data rows; not covered by a row of its own.
+   * - S8
+     - The idle ``supply`` sits at 0.63 V in power-down at fast_hot, with or without Rinject, not near 3 Vbe as Dinject's note said.
+     - minor
+     - The note is mended: Dinject takes a Vbe off the drop across Rinject.
+     - ``xschem/stack_bias.sch``.
+   * - S9
+     - The low corner at tt is 107.6 MHz, against the choke's note of 105 MHz.
+     - minor
+     - The note is mended.
+     - ``sparam`` prints ``low_corner_mhz``.

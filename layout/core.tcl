@@ -566,7 +566,7 @@ proc draw_stack_bias_body {} {
     resistor rppd 2 1.227 1 vb shift_top
     npn shift_top shift_base va 2
     resistor rsil 0.5 255.1 15 shift_top shift_base
-    resistor rppd 1 61.64 3 shift_base va
+    resistor rppd 1 47.79 3 shift_base va
     mim 57.7 shift_top va
     resistor rppd 10 0.5773 1 va bottom_tap
     npn bottom_tap foot_base foot_middle 8

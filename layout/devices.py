@@ -86,7 +86,7 @@ DEVICES = dict([
     resistor("rppd", 2, 2.199),
     resistor("rppd", 2, 1.227),
     resistor("rsil", 0.5, 255.1, 15),
-    resistor("rppd", 1, 61.64, 3),
+    resistor("rppd", 1, 47.79, 3),
     resistor("rsil", 0.5, 339.1, 15),
     resistor("rppd", 1, 30.68, 3),
     resistor("rppd", 2, 3.2),

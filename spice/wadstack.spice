@@ -45,11 +45,12 @@ xpad_in4 tap_in4 gnd cap_cmim w=2.58u l=2.58u m=1
 xpad_out4 tap_out4 gnd cap_cmim w=3.2u l=3.2u m=1
 
 * choke and feed
-* The feed resistor keeps the stack span nearly the same from 3.8 to 4.0 V. It is 5.4 ohm, not
-* 4.5, because the EAM's termination now feeds the line too and would lift it by 35 mV.
+* The feed resistor sets the line's level and so the stack's span: 10.7 ohm drops about 0.6 V at
+* the high-swing current, which keeps Q3 of the output cell under 1.6 V at 4.0 V and 0 C. It is
+* 40 um wide to spread its 35 mW.
 * 48 nH, for the low corner with the cell current held near 14 mA at every corner
 xchoke line feed inductor_q inductance=48n f1=0.1g f2=1g
-xrfeed feed supply gnd rsil w=20u l=13.9u m=1 b=0
+xrfeed feed supply gnd rsil w=40u l=60u m=1 b=0
 
 * DC-coupled output
 * The end is a pi section of 65 pH, a 24 fF plate on line and 125 pH to the pad, sized for the

@@ -349,6 +349,25 @@ def test_burst_post_prints_the_edge(tmp_path, monkeypatch, capsys):
     assert measure.main(["burst", "25e-9", "35e-9"]) == 1
 
 
+def test_thd_post_takes_the_swing_across_the_load(tmp_path, monkeypatch, capsys):
+    # 4 % of second harmonic across the load; the rail adds a tone of its own with a
+    # third harmonic, which out carries too, so out alone reads another figure
+    time, across = tone(1e9, [1.0, 0.04], cycles=12, points=12000)
+    _, rail = tone(1e9, [0.02, 0.0, 0.03], cycles=12, points=12000)
+    rail = rail + 3.2
+    for name in ("tone_hs.dat", "tone_lp.dat", "tone_clip.dat"):
+        write_wrdata(tmp_path / name, {"time": time, "v(out)": across + rail, "v(xeam.rail)": rail})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["thd"]) == 0
+    printed = capsys.readouterr().out
+    for label in ("hs", "lp", "clip"):
+        assert float(printed.split(f"thd_{label}_pct = ")[1].split()[0]) == pytest.approx(4.0, rel=1e-2)
+
+    # without the rail the load's voltage is unknown
+    write_wrdata(tmp_path / "tone_lp.dat", {"time": time, "v(out)": across + rail})
+    assert measure.main(["thd"]) == 1
+
+
 def test_long_run_post_prints_its_figures(tmp_path, monkeypatch, capsys):
     run_start = 1715
     bits = measure.insert_run(measure.prbs7(2000), run_start)
@@ -444,6 +463,30 @@ def test_band_without_a_level_or_outside_its_sweep_fails():
         measure.band_peaks({}, {"frequency": ac["frequency"], "v(out)": ac["v(out)"]}, 1.0, 0.1e9, 35e9)
 
 
+@pytest.mark.parametrize("first, second", [(0.45, 0.25), (0.25, 0.45)])
+def test_share_deviation_takes_the_worst_cell(first, second):
+    # cell 1 shares 0.3, 0.3 and 0.4 (mean 1/3, Q3 20 % over); cell 2's Q3 is first or second
+    swings = {"cell1_q1": 0.3, "cell1_q2": 0.3, "cell1_q3": 0.4, "cell2_q1": 0.35, "cell2_q2": 0.35, "cell2_q3": 0.35}
+    swings["cell2_q1"], swings["cell2_q3"] = first, second
+    _, ac = band_data({name: (lambda f, value=value: np.full(f.shape, value)) for name, value in swings.items()}, {})
+    deviation, cell = measure.share_deviation(ac, 5e9)
+    # cell 2: 0.45 against a mean of 0.35 is 28.6 % over
+    assert deviation == pytest.approx(100 * 0.1 / 0.35)
+    assert cell == "cell2"
+    swings["cell2_q1"] = swings["cell2_q3"] = 0.35
+    _, ac = band_data({name: (lambda f, value=value: np.full(f.shape, value)) for name, value in swings.items()}, {})
+    assert measure.share_deviation(ac, 5e9) == (pytest.approx(20.0), "cell1")
+
+
+def test_share_deviation_of_a_short_cell_or_outside_its_sweep_fails():
+    _, ac = band_data({"cell1_q1": lambda f: np.full(f.shape, 0.3), "cell1_q3": lambda f: np.full(f.shape, 0.4)}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.share_deviation(ac, 5e9)
+    _, ac = band_data({f"cell1_q{q}": lambda f: np.full(f.shape, 0.3) for q in (1, 2, 3)}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.share_deviation(ac, 50e9)
+
+
 def write_band(folder, hs_level, eam=True):
     time = np.linspace(0, 40e-9, 401)
     warm_up = {"time": time, "v(hs)": np.full(time.shape, hs_level)}
@@ -475,6 +518,8 @@ def test_band_post_takes_the_range_and_each_load(tmp_path, monkeypatch, capsys, 
     assert f"vce_band_eam_v = {eam_peak:.4g}\n" in printed
     assert "vce_dc_peak_v = 1.14\n" in printed
     assert "band_eam_worst: cell1_q3" in printed
+    # 0.3, 0.3 and 0.4 V per volt into 50 ohm: Q3 20 % over the mean
+    assert "share_dev_5g_pct = 20\n" in printed
 
 
 def test_band_post_without_its_second_load_fails(tmp_path, monkeypatch):

@@ -161,10 +161,10 @@ N 160 1260 160 1310 {}
 N 160 1370 160 1400 {}
 T {3.52 kohm of rsil, rising with
 heat against Qshift's Vbe} 125 1325 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 1460 0 0 {name=Rshift_base spiceprefix=X model=rppd w=1e-6 l=61.64e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 160 1460 0 0 {name=Rshift_base spiceprefix=X model=rppd w=1e-6 l=47.79e-6 m=1 b=0 body=gnd}
 N 160 1400 160 1430 {}
 N 160 1490 160 1540 {}
-T {16 kohm of rppd, so the ratio
+T {12.4 kohm of rppd, so the ratio
 holds over the resistor corners} 125 1445 0 1 0.2 0.2 {}
 N 160 1400 360 1400 {}
 C {devices/lab_wire.sym} 350 1400 0 0 {name=l20 sig_type=std_logic lab=shift_base}
@@ -173,7 +173,7 @@ N 400 1260 400 1370 {}
 N 400 1430 400 1540 {}
 N 400 1400 460 1400 {}
 C {devices/lab_pin.sym} 460 1400 0 1 {name=l21 sig_type=std_logic lab=gnd}
-T {Vbe multiplier of 1.22:
+T {Vbe multiplier of 1.28:
 the level shift at a few
 tens of ohm} 420 1295 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=Cshift spiceprefix=X model=cap_cmim w=57.74e-6 l=57.74e-6 m=1}

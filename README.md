@@ -5,10 +5,10 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
 ```
   in ──C_in── Lb/2 ──┬── Lb ──┬── Lb ──┬── Lb ──┬── Lb/2 ── 50 ohm ── vbias
                      │        │        │        │
-                   cell1    cell2    cell3    cell4         each cell: Q1, Q2, Q3 stacked,
-                     │        │        │        │           bases of Q2 and Q3 from va and vb
-  supply ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── Lc/2 ──┬── line ── choke ── 5.4 ohm ── supply
-                                                                  └── 100 pH ── out (pad) ── EAM, 50 ohm to the switched rail
+                   cell1    cell2    cell3    cell4         each cell: Q1, Q2, Q3 stacked, bases of
+                     │        │        │        │           Q2 and Q3 divided from its own collector
+  supply ── 50 ohm ── Lc/2 ──┴── Lc ──┴── Lc ──┴── Lc ──┴── 65 pH ──┬── line (24 fF) ── choke ── 10.7 ohm ── supply
+                                                                   └── 125 pH ── out (pad) ── EAM, 50 ohm to the switched rail
 
   en, hs ── bias_gen ── vbias            vcc, en, vbias, line ── stack_bias ── supply, va, vb
   vcc ── 3 ohm ── 200 pF ── gnd          supply ── 3 ohm ── 100 pF ── gnd
@@ -16,19 +16,23 @@ wadstack is a burst-mode driver hard IP for the upstream electro-absorption modu
 
 | Block | Form | Ports | What it does |
 |---|---|---|---|
-| `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 8) stacked, 16.4 ohm rppd degeneration, 100 ohm rppd base feeds with 85 fF and 12 fF MIM on the upper bases |
-| `stack_bias` | xschem leaf | `vcc supply line gnd en vbias va vb` | two stacked HV PMOS (6.6 mm each) that switch vcc onto `supply`, closed by `vbias` once the stack current flows and opened at once by `en`'s fall; a ladder hung from the line, never cut, that holds the upper bases at their shares of the stack |
-| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rppd and rhigh emitter resistor holds the cell current over temperature and the resistor corners, and a follower that drives `vbias`, whose gate a start-up kick lifts as the reference comes up, while a second kick pulls the mirror on as `en` rises; its `iref` output is unused since the third cut of `stack_bias` |
-| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the rppd terminations, the choke and feed resistor fed from the switched `supply`, the input DC block (`cap_rfcmim`), the 100 pH section that takes the line's end to the output pad, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
+| `gain_cell` | xschem leaf | `in out va vb gnd` | three npn13G2 (Nx = 10) stacked, 16.4 ohm rppd degeneration with 70 fF across it, and each upper base a capacitive divider from the cell's own collector (C3top 51 fF over C3 50 fF, C2top 6.4 fF over C2 85 fF), fed from va and vb through 600 ohm of rppd |
+| `stack_bias` | xschem leaf | `vcc supply line gnd en vbias va vb` | two stacked HV PMOS (6.6 mm each) that switch vcc onto `supply`, closed by `vbias` once the stack current flows and opened at once by `en`'s fall; a ladder hung from the line, never cut, that holds the upper bases at their shares of the stack below a few GHz; its top resistor is drawn at the `line` port, its level shift and its foot are Vbe multipliers, and about 2 mA is injected into the foot from `supply` |
+| `bias_gen` | xschem leaf | `vcc gnd en hs vbias iref` | logic pins, a PTAT reference (the Vbe difference of an 8:1 npn pair) started by `en`, a diode-connected replica of Q1 whose rhigh emitter resistor and 16 kohm base resistor hold the cell current within 4 % of 14 mA over the corners, and a follower that drives `vbias`, whose gate a start-up kick lifts as the reference comes up, while a second kick pulls the mirror on as `en` rises; its `iref` output is unused since the third cut of `stack_bias` |
+| `wadstack` | SPICE | `in out vcc gnd en hs` | both artificial lines (lumped, Q of 15), the rppd terminations, the choke and feed resistor fed from the switched `supply`, the input DC block (`cap_rfcmim`), the pi section of 65 pH, a 24 fF plate and 125 pH that takes the line's end to the output pad, the damped decoupling of vcc and of `supply`, the four cells and both bias blocks |
 
-The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 47 nH choke. Every other resistor and capacitor is the kit's; the input DC block is the kit's RF model `cap_rfcmim`, whose bottom plate carries its substrate parasitic, and the small padding plates on the line taps stay `cap_cmim`, being below that model's 7 um and grounded on their bottom plate. The four cells and both bias blocks form the drawn `core` (`spice/core.spice`), and every bench simulates its extraction; `spice/wire_loads.spice` holds what is not drawn: the wire from the core's `vbias` port to the input line's termination, and the output pad (40 fF, an estimate for the kit's 80 um pad, since its bond-pad model adds no capacitance). The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.
+The lines and the choke use one inductor model (`spice/inductor_q.spice`) with a series and a parallel resistor, so that Q is 15 at 10 and 35 GHz for the line inductors and at 0.1 and 1 GHz for the 48 nH choke. Every other resistor and capacitor is the kit's; the input DC block is the kit's RF model `cap_rfcmim`, whose bottom plate carries its substrate parasitic, and the small padding plates stay `cap_cmim`, being below that model's 7 um and grounded on their bottom plate. They sit on the input taps, the last output tap and `line`; the other output taps need none, since the Nx 10 cell and its dividers carry their 91 fF. The four cells and both bias blocks form the drawn `core` (`spice/core.spice`), and every bench simulates its extraction; `spice/wire_loads.spice` holds what is not drawn: the wire from the core's `vbias` port to the input line's termination, and the output pad (40 fF, an estimate for the kit's 80 um pad, since its bond-pad model adds no capacitance). The IP has no clocked logic, so it has no SystemVerilog, no OpenROAD flow and no logic fault.
+
+The gain cell as drawn in xschem; `make schematics` exports the three leaves to `doc/gain_cell.png`, `doc/stack_bias.png` and `doc/bias_gen.png`. Above about 1.5 GHz each upper base follows its own collector through C3top or C2top, so the three devices share the swing whatever the taps do; below that the bases follow `va` and `vb` through 600 ohm.
+
+![gain cell](doc/gain_cell.png)
 
 ## Pins and coupling
 
 | Pin | Coupling | DC level | What the other side must do |
 |---|---|---|---|
 | `in` | AC, 14.7 pF on chip | the taps sit at `vbias` less the base currents' drop, about 1.16 V at tt | a 50 ohm source on the same die (no pad); its DC level is free, and data may be present in power-down |
-| `out` | DC, through the 100 pH section and a 40 fF pad | the collector line's level, about vcc - 0.3 V when enabled | the EAM's 50 ohm termination returns to the supply through a switch in the module that closes as `en` rises (a 5 ns time constant in the benches) and opens, not pulled down, when `en` falls |
+| `out` | DC, through the 125 pH section and a 40 fF pad | the collector line's level, about vcc - 0.3 V when enabled | the EAM's 50 ohm termination returns to the supply through a switch in the module that closes as `en` rises (a 5 ns time constant in the benches) and opens, not pulled down, when `en` falls |
 | `en` | 3.3 V logic, 200 ps edges | pulled down on chip | high: enabled |
 | `hs` | 3.3 V logic | pulled down on chip | high: high-swing range, low: low-power range |
 | `vcc`, `gnd` | supply | 3.8 to 4.0 V | |
@@ -88,7 +92,7 @@ The same run printed the burst's edge and the low corner. The EAM's voltage (out
 
 The behavioural model (`model/`, Python with numpy and scikit-rf) is one command bench, `model`, that runs at every corner. It first runs ngspice on blocks of the extracted core at that corner (`model/decks/`): an AC run of the core at its operating point, one 50 ohm port on each of its twelve ports (the eight line taps, `vbias`, `line`, `supply` and `vcc`), with the driver's own DC paths around it behind ideal 1 H chokes; a DC sweep of the four tap inputs about their operating point; the cells' current step as `en` rises; `.noise` of the whole driver; and one AC run of the whole driver on transistors, which the model is compared against. A further AC run measures the impedance of each kit resistor and capacitor of the top level, and the input DC block, whose RF model has a substrate terminal, as a two-port from two runs.
 
-The model then builds the two lumped lines from the inductances of `spice/wadstack.spice` and the Q = 15 equations of `inductor_q`, loads each tap pair with that cell's two-port (the 2x2 block of the core's Y matrix at its own taps), hangs the bias ports' own admittances on `vbias`, `line` and `supply`, and adds the measured terminations, padding, input DC block, choke, feed and decoupling, the 100 pH output section and the capacitors of `spice/wire_loads.spice` (the pad among them). It writes the driver's two-port as `wadstack_CORNER.s2p` in its run folder. Compression is a quasi-static Hammerstein model: the cells' static transfer from the sweep, applied to the tap voltages, followed by the linear network for each harmonic. Wake-up is the gain envelope as the cells' current comes up, and the eye is 50 Gb/s PRBS7 through the model's S21 and its compression, with the output noise from `.noise` added as Gaussian noise from a fixed seed (an estimate, since ngspice's devices are silent in transient).
+The model then builds the two lumped lines from the inductances of `spice/wadstack.spice` and the Q = 15 equations of `inductor_q`, loads each tap pair with that cell's two-port (the 2x2 block of the core's Y matrix at its own taps), hangs the bias ports' own admittances on `vbias`, `line` and `supply`, and adds the measured terminations, padding, input DC block, choke, feed and decoupling, the output's pi section with its plate and the capacitors of `spice/wire_loads.spice` (the pad among them). It writes the driver's two-port as `wadstack_CORNER.s2p` in its run folder. Compression is a quasi-static Hammerstein model: the cells' static transfer from the sweep, applied to the tap voltages, followed by the linear network for each harmonic. Wake-up is the gain envelope as the cells' current comes up, and the eye is 50 Gb/s PRBS7 through the model's S21 and its compression, with the output noise from `.noise` added as Gaussian noise from a fixed seed (an estimate, since ngspice's devices are silent in transient).
 
 ## Layout
 
@@ -96,7 +100,7 @@ The core (four gain cells and both bias blocks, the ports of `.subckt core`) is 
 
 ![core](doc/core_layout.png)
 
-In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1, the base feeds on the left and C2 and C3 on the right. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation, with the sink of three replica currents beside it. The eight-emitter side of its reference pair is drawn as two halves of four emitters on either side of the unit device, so that both sides share one centroid. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends. In `stack_bias` the supply switch stands beside the row: each of its two PMOS is an array of 66 devices in six rows of eleven, the lower one in its own n-well, with the sources and drains of each row on Metal3 bands that end on Metal4 and Metal5 buses 8 um wide. The outer buses rise to TopMetal2, where the core has its `vcc` and `supply` ports, so the switch's current does not pass through the block's tracks. `Ccascode`, 27 MIM of 70 by 70 um, lies over the row and the switch. `signoff/core.toml` checks the gain cell and the core, and holds the core to one row of its own.
+In each gain cell Q1, Q2 and Q3 share one column 7.5 um apart, each collector strapped to the emitter above it on Metal2, with Re under Q1 and Ce under Re's strap, and the base feeds on the left. On the right each base rises on a via stack to a TopMetal1 strip across the top plates of its two capacitors: C2 and C3 stand on a Metal5 plate on gnd, and C2top and C3top on a plate that rises to `out` on TopMetal2 across the cell's top. In `stack_bias` the ladder's top resistor is the row's last device, next to the `line` port, so the track behind it carries `vb` and `line` carries only a few fF. The cells sit 100 um apart, with `tap_in` on TopMetal2 at the bottom and `tap_out` at the top. `va` and `vb` reach the cells through a tree that splits twice, so that every cell sees the same length of bus. Each bias block is one row of devices with a channel of tracks above it. `bias_gen` stands on the cells' baseline, so its replica of Q1 is level with the cells' Q1 and in the same orientation, with the sink of three replica currents beside it. The eight-emitter side of its reference pair is drawn as two halves of four emitters on either side of the unit device, so that both sides share one centroid. The PMOS mirror units of `bias_gen` are interleaved about the reference with dummies at the ends. In `stack_bias` the supply switch stands beside the row: each of its two PMOS is an array of 66 devices in six rows of eleven, the lower one in its own n-well, with the sources and drains of each row on Metal3 bands that end on Metal4 and Metal5 buses 8 um wide. The outer buses rise to TopMetal2, where the core has its `vcc` and `supply` ports, so the switch's current does not pass through the block's tracks. `Ccascode`, 27 MIM of 70 by 70 um, lies over the row and the switch. `signoff/core.toml` checks the gain cell and the core, and holds the core to one row of its own.
 
 | Cell | Area | DRC errors | LVS | Wiring capacitance (Magic, to all nets) |
 |---|---|---|---|---|
@@ -114,7 +118,7 @@ python3 -m pip install numpy scikit-rf matplotlib pytest
 make test
 ```
 
-The first command installs the Python packages that the benches, the measurement code and its tests import. `make test` netlists the leaf cells from xschem, draws and extracts the core, runs the unit tests and then both sign-off runs: `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own row and the layout fault) and `signoff run signoff/wadstack.toml`, which simulates every bench at every corner and over the mismatch samples on the extracted core. `make` alone builds all of that and runs the main benches at tt, printing their figures. `make crossings` runs the short benches at the crossed corners and writes `doc/crossings.md`. `make records` runs the model bench at the four corners and writes the model's long records (linearity from 0.1 to 10 GHz, the PRBS7 spectrum and the eye) to `build/records`, `make curves` draws the datasheet's curves into `doc/curves/` from those and from a wake-up run at tt, and `make safe-input` runs the 1 GHz tone at fast_hot on a grid of input levels for the datasheet's largest safe input. The kit is taken from `$PDK_ROOT`, and ngspice, xschem and signoff must be on the path. `make layout` needs Magic on the path and a Python with KLayout's module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`). `.ci/run` does all of this in a clean clone, with an empty HOME.
+The first command installs the Python packages that the benches, the measurement code and its tests import. `make test` netlists the leaf cells from xschem, draws and extracts the core, runs the unit tests and then both sign-off runs: `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's own row and the layout fault) and `signoff run signoff/wadstack.toml`, which simulates every bench at every corner and over the mismatch samples on the extracted core. `make` alone builds all of that and runs the main benches at tt, printing their figures. `make crossings` runs the short benches at the crossed corners and writes `doc/crossings.md`. `make records` runs the model bench at the four corners and writes the model's long records (linearity from 0.1 to 10 GHz, the PRBS7 spectrum and the eye) to `build/records`, `make curves` draws the datasheet's curves into `doc/curves/` from those and from a wake-up run at tt, `make safe-input` runs the 1 GHz tone at fast_hot on a grid of input levels for the datasheet's largest safe input. `make schematics` exports the leaf schematics to PNG, with Debian's `librsvg2-bin` and `pngquant`. The kit is taken from `$PDK_ROOT`, and ngspice, xschem and signoff must be on the path. `make layout` needs Magic on the path and a Python with KLayout's module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`). `.ci/run` does all of this in a clean clone, with an empty HOME.
 
 ## Sign-off
 
@@ -124,9 +128,9 @@ The first command installs the Python packages that the benches, the measurement
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols |
+| `xschem/` | leaf schematics and symbols, and the script that exports them to PNG |
 | `spice/` | the top level, the inductor model and the wire loads with the output pad |
-| `benches/` | ngspice decks, the EAM's load on its switched rail (`eam_load.spice`), the measurement code (`measure.py`), the device lists for the stress figures (`stress_probes.py`) and the PRBS7 sources with and without the 72-bit run (`prbs7.py`) |
+| `benches/` | ngspice decks, the EAM's load on its switched rail (`eam_load.spice`), the measurement code (`measure.py`), the device lists for the stress figures and the stack's vectors (`stress_probes.py`), the tone search of `tones` (`tone_search.ctl`) and the PRBS7 sources with and without the 72-bit run (`prbs7.py`) |
 | `model/` | the behavioural model, its bench (`bench.py` and the block decks in `decks/`), its long records, the datasheet's curves and the characteristics table |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | unit tests of the measurement code and the model; inputs we wrote are in `tests/cases/`, planted faults in `tests/faults/` |

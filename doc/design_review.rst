@@ -342,3 +342,8 @@ The drawn core was measured under the data it will carry: long runs of identical
      - minor
      - The note is mended.
      - ``sparam`` prints ``low_corner_mhz``.
+   * - 10
+     - Across the 50 ohm in the steady 1 GHz tone, Q3 of the output cell reached 1.658 V at fast transistors, 0 C, 4.0 V.
+     - moderate
+     - 10.7 ohm feed, Qshift 1.28 (note on the stack at 1 GHz).
+     - Own rows ``vce_peak_cold`` and ``share_5g``.

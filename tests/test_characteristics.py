@@ -46,3 +46,11 @@ def test_missing_or_garbled_values_fail(tmp_path):
         characteristics.read_values(tmp_path / "none.csv")
     with pytest.raises(characteristics.TableError, match="gain"):
         characteristics.read_values(write(tmp_path, ["gain,tt hs=1,eleven,dB,x"]))
+
+
+def test_bench_condition_before_the_corner_condition(tmp_path):
+    rows = [{"name": "startup", "figure": "startup.current_ratio", "min": 0.95}]
+    text = characteristics.table(rows, characteristics.read_values(write(tmp_path, ["startup,tt hs=1,1.0,,x"])))
+    assert line_of(text, "| `startup`")[1] == "vcc from 0 V in 200 us, en high hs=1"
+    text = characteristics.table(ROWS[:1], characteristics.read_values(write(tmp_path, ["gain,tt hs=1,11.6,dB,x"])))
+    assert line_of(text, "| `gain`")[1] == "hs=1"

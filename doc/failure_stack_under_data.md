@@ -20,9 +20,11 @@ On the extracted core of commit e7786d2 (single-corner `signoff sim` runs), the 
 - The foot injection first carried 2.9 mA (3.2 mA at fast_hot) in both ranges, and `lp_ratio` reached 56.1 % at fast_hot. Rinject is now 450 ohm (about 2 mA) and the low-power leg 0.485 of the high-swing current: 54.8 %.
 - With no injection at all (Rinject taken out of a copy of the extraction) the foot's own impedance, which scales with the ladder's resistors, took va's share up and `vce_band` to 1.62 to 1.69 V (Q3 of cell 4 near 2 GHz).
 - The output cells' taps carry 23.6 fF of wiring with the dividers' plates, against 15.1 fF before, so the output padding went and only the last tap keeps a plate for the pi section.
-- The gain cell's block bench holds va and vb on an ideal resistive ladder with no other cell, and with the new cell it gives Q1 0.51 of the swing at 10 GHz (21.7 % from a third), while in the driver the output cell's shares deviate 8 % at fast_hot. The row `share_10g` stays pending, and the fault that exchanges C2 and C3 is aimed at `vce_band`, which it takes to 1.60 to 1.67 V (a copy of the extraction with the two capacitors exchanged).
+- The gain cell's block bench holds va and vb on an ideal resistive ladder with no other cell, and with the new cell it gives Q1 0.51 of the swing at 10 GHz (21.7 % from a third), while in the driver the output cell's shares deviate 8 % at fast_hot. The row `share_10g` stays pending, and the fault that exchanges C2 and C3 was aimed at `vce_band`, which it took to 1.60 to 1.67 V (a copy of the extraction with the two capacitors exchanged); since the change for the 1 GHz tone it is aimed at `share_5g` (note on the stack at 1 GHz).
 
 ## What stays open
+
+The figures in this section are from the extracted core of commit e7786d2; the project's pending list holds those of the latest CI run.
 
 **Data at 2.0 Vpp.** At fast_hot the output cell's DC span is 3.38 V, so equal and flat shares already give about 1.52 V, and the data's edges swing the cells from 0.1 to 3.1 mA per emitter. The three attempts, each on the extracted core of commit e7786d2 or a copy of its extraction with one device changed, long_run at fast_hot:
 

@@ -331,26 +331,28 @@ def band_peaks(dc, ac, output_peak, low, high):
     return peaks
 
 
-def band_peak_at(dc, ac, output_peak, frequency):
-    """The largest peak Vce estimate of any stack device at one frequency, interpolated."""
+def magnitude_at(ac, name, frequency):
+    """The magnitude of one AC vector at one frequency, interpolated."""
     grid = ac["frequency"]
     if not grid[0] <= frequency <= grid[-1]:
         raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
-    output = np.interp(frequency, grid, np.abs(ac["v(out)"]))
-    return max(float(dc[name] + output_peak * np.interp(frequency, grid, np.abs(ac[name])) / output)
+    return float(np.interp(frequency, grid, np.abs(ac[name])))
+
+
+def band_peak_at(dc, ac, output_peak, frequency):
+    """The largest peak Vce estimate of any stack device at one frequency, interpolated."""
+    output = magnitude_at(ac, "v(out)", frequency)
+    return max(dc[name] + output_peak * magnitude_at(ac, name, frequency) / output
                for name in stack_names(ac))
 
 
 def share_deviation(ac, frequency):
     """Largest deviation of a stack device's swing from its cell's mean at one frequency, in
     percent, interpolated, with the cell that has it."""
-    grid = ac["frequency"]
-    if not grid[0] <= frequency <= grid[-1]:
-        raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
     cells = {}
     for name in stack_names(ac):
-        cell = name.rsplit("_", 1)[0]
-        cells.setdefault(cell, []).append(float(np.interp(frequency, grid, np.abs(ac[name]))))
+        cell = f"cell{STACK_DEVICE.match(name).group(1)}"
+        cells.setdefault(cell, []).append(magnitude_at(ac, name, frequency))
     deviations = {}
     for cell, swings in cells.items():
         if len(swings) != 3:

@@ -13,6 +13,7 @@ The core is drawn by one Magic script from the kit's KLayout PCells. These are t
 | LVS: Q1's base on a net of its own, `in` only on TopMetal2 | Magic writes no TopVia2 into a via area under 1.9 um on a side (0.9 um cut, 0.5 um border), so the stack from Q1's base stopped at TopMetal1. | Via areas of at least 2.0 by 2.2 um wherever TopVia2 is meant. |
 | TM1.b between the two MIM top plates | C2's top plate spans 0.09 to 8.91 um of the 9 um MIM, not 0.49 to 8.51 as C3's, and came 1.58 um from C3's. | C2 moved 0.3 um down. |
 | TM1.b between the two MIM top plates, once C3 had shrunk to 2.8 um | The 2.8 um MIM's top plate starts 0.14 um into it, not 0.49 um as the 3.5 um one's, so it came 1.53 um from C2's. | C3 moved 0.2 um up, 1.73 um from C2's plate. |
+| M2.e (space beside a Metal2 line wider than 0.39 um, 0.24 um) between each device's emitter strip and the collector strap above it, 3 in the gain cell and 12 in the core; the kit's deck, in sign-off and in its own script (`run_drc.py`, all but the density rules), gives no marker for it, while a KLayout space check of the merged Metal2 finds all 15 | The strap's plate started 0.23 um above the strip, the plain Metal2 space (M2.b) with a margin, but the strip and the plate are both wide lines. | The plate starts 0.24 um above the strip. |
 
 ## Bias blocks
 

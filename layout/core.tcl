@@ -86,16 +86,17 @@ proc draw_gain_cell_body {} {
 
     # Straps: collector of each device to the emitter of the one above
     # The plate starts 0.24 um above the lower emitter strip: both are wide lines (M2.e).
+    set strap_bottom [expr {0.77 + 0.24}]
     foreach ylow [list $y1 $y2 $y3] {
         rect via1 -0.8 [expr {$ylow + 1.05}] [expr {$right - 0.175}] [expr {$ylow + 1.43}]
     }
     foreach ylow [list $y1 $y2] {
         set yup [expr {$ylow + $device_pitch}]
-        rect metal2 -0.925 [expr {$ylow + 1.01}] [expr {$right - 0.05}] [expr {$yup - 0.785}]
+        rect metal2 -0.925 [expr {$ylow + $strap_bottom}] [expr {$right - 0.05}] [expr {$yup - 0.785}]
     }
 
     # out: Q3's collector up to TopMetal2 at the top edge
-    rect metal2 -0.925 [expr {$y3 + 1.01}] [expr {$right - 0.05}] [expr {$y3 + 6.0}]
+    rect metal2 -0.925 [expr {$y3 + $strap_bottom}] [expr {$right - 0.05}] [expr {$y3 + 6.0}]
     stack 2 7 1.5 [expr {$y3 + 2.0}] 11.5 [expr {$y3 + 5.5}]
     rect metal7 1.0 [expr {$y3 + 1.5}] 12.0 $cell_top
 
